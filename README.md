@@ -64,7 +64,7 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | Clean-clone run of `.ci/run` | Commit | Wall time | Verdict |
 |---|---|---|---|
 | 2026-12-20, empty HOME, sharing the eight cores with up to five runs outside CI during its first 40 minutes | b436080 | 4070 s (68 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
-| 2026-12-20, empty HOME, alone on the eight cores | b6c4504 | 3391 s (57 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
+| 2026-12-20, empty HOME | b6c4504 | 3391 s (57 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 
 ## Sign-off
 
