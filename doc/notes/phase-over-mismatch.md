@@ -66,7 +66,7 @@ The I output is loaded by the active I doublets in state 0, and the Q output by 
 
 ## Fix
 
-Not in place, because it lies in `vm`. Each doublet device should be built from several separate instances, so that the independent area draws average out. In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
+Each doublet device is built from several separate instances, so that the independent area draws average out. This was first tried in copies of the netlist, and is now the schematic `cells/vm.sp` and its layout (see the next section). In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
 
 | Doublets, seeds 1 to 12, code 7 | State 4 error, rms over seeds | Range | rms phase, mean | rms phase, largest |
 |---|---|---|---|---|
@@ -84,9 +84,33 @@ The `states` bench was also run by hand (its own script, with the kit headers of
 | 4 | 7 | 3.17 deg | 0.49 dB | 1.02 dB |
 | 5 | 7 | 3.05 deg | 0.54 dB | 1.55 dB |
 
-The dummy doublets must be split in the same way, so that the filter's load stays alike in every state. The modulator is drawn, so its layout must follow. A larger doublet, as proposed for the gain spread, should be built from separate Nx=1 units in the same way.
+The dummy doublets are split in the same way, so that the filter's load stays alike in every state. A larger doublet, as proposed for the gain spread, should be built from separate Nx=1 units in the same way.
 
 A filter with a lower impedance would reduce ω R ΔC in proportion, but its emitter followers would need more current for the same swing, so it was not tried.
+
+## The split modulator
+
+`cells/vm.sp` now holds every large doublet device as four units of Nx=4 and every small one as four units of Nx=1, in the active and the dummy doublets, in the order of the second netlist copy. Total emitter area, tail currents and the gain per code are unchanged. The quads stay one Nx=8 instance each, because their draws turned state 4 of sample 4 by 0.2 degree at most (table above), and splitting them would add rows and capacitance at the quads' emitters, which already widens the modulator's phase spread over the codes.
+
+The `states` bench on the schematic modulator, seeds 1 to 12 at tt (`signoff sim signoff/mekvane.toml states --corner tt --schematic --samples 12 -j 2`), gives these figures. Samples 1 to 5 are the same chips as those of the second netlist copy above (the trim codes and average gains agree), and their rms phase lies 0.1 to 0.2 degree lower.
+
+| Sample, tt, schematic | Trim code | rms phase | rms gain | Average gain |
+|---|---|---|---|---|
+| 1 | 7 | 2.38 deg | 0.457 dB | 1.61 dB |
+| 2 | 6 | 2.64 deg | 0.478 dB | 0.98 dB |
+| 3 | 7 | 3.22 deg | 0.482 dB | 0.52 dB |
+| 4 | 7 | 2.99 deg | 0.481 dB | 1.03 dB |
+| 5 | 7 | 2.96 deg | 0.530 dB | 1.56 dB |
+| 6 | 6 | 3.36 deg | 0.473 dB | 1.00 dB |
+| 7 | 7 | 2.63 deg | 0.453 dB | 1.84 dB |
+| 8 | 8 | 2.41 deg | 0.456 dB | 2.62 dB |
+| 9 | 6 | 3.18 deg | 0.479 dB | 1.61 dB |
+| 10 | 6 | 3.30 deg | 0.460 dB | 1.68 dB |
+| 11 | 8 | 2.86 deg | 0.425 dB | 1.97 dB |
+| 12 | 8 | 2.61 deg | 0.411 dB | 2.11 dB |
+| no mismatch | 7 | 2.63 deg | 0.442 dB | 1.49 dB |
+
+The largest rms phase over the twelve chips is 3.36 degrees (sample 6), against 7.19 degrees in sample 4 of the modulator with whole devices. The same run at tt without mismatch gives 2.58 and 2.96 degrees at -40 and 85 C.
 
 ## Spread of `vbl`
 
