@@ -112,6 +112,33 @@ The `states` bench on the schematic modulator, seeds 1 to 12 at tt (`signoff sim
 
 The largest rms phase over the twelve chips is 3.36 degrees (sample 6), against 7.19 degrees in sample 4 of the modulator with whole devices. The same run at tt without mismatch gives 2.58 and 2.96 degrees at -40 and 85 C.
 
+The channel benches simulate the modulator's extracted netlist, and the netlist that signoff writes from the layout does not keep the small units apart: each group of four Nx=1 units becomes one device of Nx=4, while the Nx=4 units of the large devices stay apart (see the modulator layout note, Extraction). In the extracted channel each small device therefore still draws one area, as before the split, and only the split of the large devices reaches it. The device order differs from that of the layout with whole devices, so its samples are other chips. The `states` bench with the extracted modulator (`signoff sim signoff/mekvane.toml states --corner tt --samples 5 -j 2`), against the same run on the layout with whole devices (commit f3656be of the main line, run in a copy):
+
+| Sample, tt, extracted `vm` | rms phase, split / whole | rms gain, split / whole | Average gain, split / whole | Trim code, split / whole |
+|---|---|---|---|---|
+| 1 | 2.62 / 3.37 deg | 0.553 / 0.551 dB | 0.83 / 0.36 dB | 6 / 6 |
+| 2 | 2.97 / 2.92 deg | 0.629 / 0.551 dB | 0.74 / 1.26 dB | 7 / 6 |
+| 3 | 3.32 / 3.54 deg | 0.567 / 0.558 dB | 0.01 / 0.87 dB | 8 / 7 |
+| 4 | 4.54 / 3.09 deg | 0.659 / 0.469 dB | -0.14 / 2.26 dB | 6 / 7 |
+| 5 | 2.88 / 2.38 deg | 0.584 / 0.539 dB | 1.22 / 1.50 dB | 7 / 9 |
+| no mismatch | 2.91 / 2.80 deg | 0.535 / 0.508 dB | 0.89 / 0.93 dB | 7 / 7 |
+
+The worst sample moves from 3.54 to 4.54 degrees, which five samples of other chips cannot tell from chance. Without mismatch the split layout costs 0.11 degree and 0.027 dB at tt, from its larger wiring capacitance (634 fF against 514 fF).
+
+At the three corners without mismatch (`signoff sim signoff/mekvane.toml states --corner tt,slow_cold,fast_hot --samples 0 -j 2`, extracted `vm`):
+
+| Corner | rms phase | rms gain | Average gain | rms phase, 8.5 to 10.5 GHz | Trim code |
+|---|---|---|---|---|---|
+| tt, -40 C | 2.86 deg | 0.536 dB | 1.08 dB | 3.59 deg | 7 |
+| tt, 27 C | 2.91 deg | 0.535 dB | 0.89 dB | 3.59 deg | 7 |
+| tt, 85 C | 3.29 deg | 0.536 dB | 0.67 dB | 3.82 deg | 7 |
+| slow_cold, -40 C | 3.91 deg | 0.627 dB | -0.46 dB | 4.60 deg | 8 |
+| slow_cold, 85 C | 4.69 deg | 0.589 dB | -0.98 dB | 5.22 deg | 8 |
+| fast_hot, -40 C | 2.27 deg | 0.495 dB | 2.39 dB | 3.08 deg | 6 |
+| fast_hot, 85 C | 2.67 deg | 0.467 dB | 1.69 dB | 3.58 deg | 5 |
+
+The worst figures were 4.58 degrees, 0.599 dB and -0.90 dB with whole devices (slow_cold, in the same places), so every row stays met. The wide-band figure at tt is 3.59 degrees against 3.48 degrees (limit 4 degrees at tt). At slow_cold it is 4.60 degrees, which this run prints because every corner was asked for.
+
 ## Spread of `vbl`
 
 The filter's bias line does not move the phase (forcing it in sample 4 left the figure in place), but it spreads widely. Operating points of the whole channel at tt over the same twelve seeds, with the twin method leaving one group of the regulator with its mismatch on, give:
