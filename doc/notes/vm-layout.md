@@ -8,7 +8,7 @@ The modulator `vm` is drawn by `layout/vm.py` from the kit's SG13_dev cells (npn
 
 The cell is 155.6 um wide and 121.0 um high (18,828 um²). Four columns of twelve rows, 7.5 um apart, stand 24.8 um apart: from the left the I dummy cell, the I cell, the Q cell and the Q dummy cell. In every column the doublet units fill the eight lower rows, two to a row, and the four quad transistors the upper rows.
 
-Each doublet device is built from four separate units (see the schematic), so every row of the doublet region holds one large unit of four emitters and one small unit of one emitter of the same pair. The large unit of pair a and the small unit of pair b lie on the outer half of the column, 5.6 um from its centre, and the other two on the inner half.
+Each doublet device is built from four separate units (see the schematic). Every row of the doublet region holds one large unit of four emitters and one small unit of one emitter of the same pair. The large unit of pair a and the small unit of pair b lie on the outer half of the column, 5.6 um from its centre, and the other two on the inner half.
 
 | Rows | Unit | Emitters | Half | Collector | Base | Emitter |
 |---|---|---|---|---|---|---|
