@@ -9,7 +9,7 @@ RTL_SOURCES = rtl/ctrl.sv rtl/ctrl_cosim.sv
 CONFIGS = $(wildcard signoff/*.toml)
 
 # drawn cells, each from its own script layout/CELL.py
-LAYOUT_CELLS = vm
+LAYOUT_CELLS = vm dac
 LAYOUT_GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_PNG = $(LAYOUT_CELLS:%=doc/%-layout.png)
 
