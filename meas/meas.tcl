@@ -937,4 +937,85 @@ proc meas::phase_margin {frequencies gains} {
     fail phase_margin "the magnitude is still above 1 at the highest frequency"
 }
 
+# dac linearity
+
+# output currents by code from ngspice's "dac_code CODE I_A I_B" lines, in uA;
+# every code 0..count-1 must appear once, and the two halves add up
+proc meas::code_currents {text count} {
+    set currents [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "dac_code"} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            fail code_currents "expected 'dac_code CODE I_A I_B', got '[string trim $line]'"
+        }
+        lassign $words -> code half_a half_b
+        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+            fail code_currents "code '$code' is not in 0..[expr {$count - 1}]"
+        }
+        if {[dict exists $currents $code]} {
+            fail code_currents "code $code appears twice"
+        }
+        set half_a [require_number code_currents "current of code $code" $half_a]
+        set half_b [require_number code_currents "current of code $code" $half_b]
+        dict set currents $code [expr {$half_a + $half_b}]
+    }
+    set result {}
+    for {set code 0} {$code < $count} {incr code} {
+        if {![dict exists $currents $code]} {
+            fail code_currents "no current for code $code"
+        }
+        lappend result [dict get $currents $code]
+    }
+    return $result
+}
+
+# largest distance of any code from the line through the first and the last, in
+# units of that line's step; a full scale that does not rise fails
+proc meas::inl {currents} {
+    set count [llength $currents]
+    if {$count < 3} {
+        fail inl "need at least 3 codes, got $count"
+    }
+    set values [lmap value $currents {require_number inl current $value}]
+    set first [lindex $values 0]
+    set lsb [expr {([lindex $values end] - $first) / ($count - 1)}]
+    if {$lsb <= 0.0} {
+        fail inl "the last code's current [show [lindex $values end]] is not above the first's [show $first]"
+    }
+    set worst 0.0
+    set code 0
+    foreach value $values {
+        set error [expr {abs(($value - $first) / $lsb - $code)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr code
+    }
+    return $worst
+}
+
+# largest step between neighbouring codes less one endpoint step, in the same units
+proc meas::dnl {currents} {
+    set count [llength $currents]
+    if {$count < 3} {
+        fail dnl "need at least 3 codes, got $count"
+    }
+    set values [lmap value $currents {require_number dnl current $value}]
+    set lsb [expr {([lindex $values end] - [lindex $values 0]) / ($count - 1)}]
+    if {$lsb <= 0.0} {
+        fail dnl "the last code's current is not above the first's"
+    }
+    set worst 0.0
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        set error [expr {abs(($high - $low) / $lsb - 1.0)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
 package provide meas 1.0

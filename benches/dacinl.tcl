@@ -1,0 +1,43 @@
+# dac alone: output current of every code into tails held at the doublets' emitter level
+source [file join [file dirname [info script]] lib.tcl]
+bench::init
+
+# ptat reference of two units into the diode fingers, 48.4 ua a unit at 27 c, as the bias makes it
+set temp [bench::setting SIGNOFF_TEMP]
+set reference [expr {2 * 48.4e-6 * ($temp + 273.15) / 300.15}]
+
+# the tails and dumps stand at the lower bases' 1.40 v less one vbe (0.88 v at 27 c, -1.87 mv/k),
+# 0.40 v at -40 c and 0.62 v at 85 c; vsw is the bias's 1.2 v switch gate rail
+set tail [expr {1.40 - (0.88 - 1.87e-3 * ($temp - 27))}]
+set lines [list "dac inl" ".include $bench::header" ".include $bench::netlist"]
+lappend lines ".param vdd=$bench::vdd" ".param vddl=$bench::vddl"
+lappend lines "vdd vdd 0 {vdd}" "vsw vsw 0 1.2" "iref vdd iref dc $reference"
+foreach port {outa outb dumpa dumpb} {
+  lappend lines "v$port $port 0 $tail"
+}
+foreach port {c4 c3 c2 c1 c0 zero} {
+  lappend lines "v$port $port 0 0"
+}
+lappend lines "xdac outa outb dumpa dumpb iref c4 c3 c2 c1 c0 zero vdd vsw 0 dac"
+
+# one operating point a code, the two tail currents echoed in ua
+lappend lines ".control"
+for {set code 0} {$code < 32} {incr code} {
+  for {set bit 4} {$bit >= 0} {incr bit -1} {
+    lappend lines "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $bench::vddl : 0}]"
+  }
+  lappend lines "alter vzero dc = [expr {$code == 0 ? $bench::vddl : 0}]"
+  lappend lines "op" "let ia = -vouta#branch * 1e6" "let ib = -voutb#branch * 1e6" "echo dac_code $code \$&ia \$&ib"
+}
+lappend lines ".endc"
+set output [bench::run dacinl $lines]
+
+set currents [meas::code_currents $output 32]
+set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / 31}]
+puts [meas::figure code0_ua [lindex $currents 0]]
+puts [meas::figure full_scale_ua [lindex $currents end]]
+puts [meas::figure lsb_ua $lsb]
+puts [meas::figure dnl_lsb [meas::dnl $currents]]
+
+# endpoint line through codes 0 and 31
+puts [meas::figure inl_lsb [meas::inl $currents]]

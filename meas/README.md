@@ -58,3 +58,15 @@ The band includes its edges within a relative 1e-6 and must contain at least one
 | `meas::ripple times values f0 tstart tstop` | amplitude of `f0` in the window, fitted together with a straight line |
 
 `meas::strobe_windows` is how a held reading is taken: at the end of its hold, just ahead of the comparator's strobe and its kickback, and once more after the strobe to see what the kickback did. It fails when a strobe comes before any hold, after its hold has ended, so soon after the hold began that the reading would fall before it, or too close to the end of the data, and when there is no strobe at all. `meas::ripple` reads a slow ripple on a reading that is still settling. A line removed on its own first would take part of the tone with it (a sine over one period has a linear part), so the line and the tone are fitted together by weighted least squares.
+
+## DAC linearity
+
+The `dacinl` bench echoes one line `dac_code CODE I_A I_B` for each code, the two halves' output currents in uA.
+
+| Procedure | Result |
+|---|---|
+| `meas::code_currents text count` | the summed current of codes 0 to count - 1 in order; a code that is missing, repeated or out of range, a line without exactly two currents and a current that is no finite number fail |
+| `meas::inl currents` | largest distance of any code from the line through the first and the last code, in steps of that line |
+| `meas::dnl currents` | largest step between neighbouring codes less one step of the same line, in the same units |
+
+Both fail when the last code's current is not above the first's, so a DAC whose codes run backwards gives no figure.
