@@ -10,9 +10,9 @@ TEXT_PURPOSE = 25
 # floorplan, um
 UNIT_PITCH_X = 3.6
 UNIT_PITCH_Y = 10.5
-CAP_X = 40.0
+CAP_X = 0.5
 SPINE_GAP = 3.0
-BUS_SPACE = 0.4
+BUS_SPACE = 0.6
 TRACK_SPACE = 0.3
 ROW_GAP = 0.8
 DEVICE_GAP = 0.6
@@ -134,6 +134,7 @@ class Row:
     def __init__(self, y, down_nets=(), tap="p", drop=0.0):
         # the lower channel and the tap rail lie below the row's origin
         self.pins = []
+        self.order = []
         self.right = 0.0
         self.kind = tap
         below = sum(TRACK_WIDTH.get(net, 0.3) + TRACK_SPACE for net in down_nets)
@@ -209,15 +210,22 @@ class Row:
         for direction in ("up", "down"):
             y = self.top + 0.3 if direction == "up" else self.rail[0] - 0.4
             seen = {}
-            for pin in self.pins:
-                if pin.direction != direction or pin.net in seen:
+            # a gap in the order list ("") keeps the tracks on its two sides 1.2 apart
+            present = {pin.net for pin in self.pins if pin.direction == direction}
+            order = [net for net in self.order if net in present or net == ""]
+            order += [pin.net for pin in self.pins if pin.direction == direction and pin.net not in order]
+            for net in order:
+                if net == "":
+                    y += 0.9 if direction == "up" else -0.9
                     continue
-                width = TRACK_WIDTH.get(pin.net, 0.3)
+                if net in seen:
+                    continue
+                width = TRACK_WIDTH.get(net, 0.3)
                 if direction == "up":
-                    seen[pin.net] = (y, y + width)
+                    seen[net] = (y, y + width)
                     y += width + TRACK_SPACE
                 else:
-                    seen[pin.net] = (y - width, y)
+                    seen[net] = (y - width, y)
                     y -= width + TRACK_SPACE
             for net, (y1, y2) in seen.items():
                 start = min(pin.x for pin in self.pins if pin.net == net and pin.direction == direction)
@@ -280,6 +288,9 @@ def switches(y, half):
     # each bit's tail and dump switch, sources down to the bit's track
     sources = ["s%s%d" % (half, bit) for bit in range(5)]
     row = Row(y, sources)
+
+    # the keepers' gate line, then the output and the dump, so no switch gate track runs beside them
+    row.order = ["iref", "out" + half, "dump" + half, ""] + ["b%d" % bit for bit in range(5)] + ["n%d" % bit for bit in range(5)]
     x = 0.5
     for bit in range(5):
         fingers = 2 ** bit
@@ -352,20 +363,17 @@ for build in (lambda y: switches(y, "a"), lambda y: switches(y, "b"), lambda y: 
               lambda y: drivers(y, "pmos"), cascodes, divider):
     rows.append(build(rows[-1].top + ROW_GAP))
 
-# switch rail reserve beside the array, over its tracks
-cap_y = (array_top - 58.0) / 2
+# switch rail reserve above the divider
+cap_y = rows[-1].top + 2.0
 place("cmim", {"w": "58u", "l": "58u"}, CAP_X, cap_y)
 
-# spine: one metal4 bus a net, vss and vsw first
-nets = []
+# spine: one metal4 bus a net; vdd lies between the outputs and the switch gates
+nets = ["vss", "vsw", "sa4", "sb4", "sa3", "sb3", "sa2", "sb2", "sa1", "sb1", "sa0", "sb0", "iref",
+        "outa", "outb", "dumpa", "dumpb", "vdd", "gcas", "zero"]
 for row in rows:
     for net, _, _, _ in row.lines:
         if net not in nets:
             nets.append(net)
-for net in ("vsw", "vss"):
-    if net in nets:
-        nets.remove(net)
-    nets.insert(0, net)
 spine = max(max(row.right for row in rows), CAP_X + 58.6) + SPINE_GAP
 bus = {}
 x = spine
