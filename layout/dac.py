@@ -18,10 +18,10 @@ ROW_GAP = 0.8
 DEVICE_GAP = 0.6
 
 # metal3 track and metal4 bus widths of the nets that carry current; the rest are 0.3 and 0.4
-TRACK_WIDTH = {"outa": 1.2, "outb": 1.2, "dumpa": 1.2, "dumpb": 1.2, "vdd": 1.2, "vss": 0.6,
-               "sa4": 0.6, "sb4": 0.6, "sa3": 0.4, "sb3": 0.4}
-BUS_WIDTH = {"outa": 1.5, "outb": 1.5, "dumpa": 1.5, "dumpb": 1.5, "vdd": 2.0, "vss": 2.5, "vsw": 1.0,
-             "sa4": 0.8, "sb4": 0.8, "sa3": 0.6, "sb3": 0.6}
+TRACK_WIDTH = {"outa": 1.2, "outb": 1.2, "dumpa": 1.2, "dumpb": 1.2, "vdd": 2.4, "vss": 0.6,
+               "sa4": 1.0, "sb4": 1.0, "sa3": 0.4, "sb3": 0.4}
+BUS_WIDTH = {"outa": 1.5, "outb": 1.5, "dumpa": 1.5, "dumpb": 1.5, "vdd": 2.5, "vss": 2.5, "vsw": 1.0,
+             "sa4": 1.0, "sb4": 1.0, "sa3": 0.8, "sb3": 0.8}
 PORTS = ["outa", "outb", "dumpa", "dumpb", "iref", "c4", "c3", "c2", "c1", "c0", "zero", "vdd", "vsw", "vss"]
 
 # unit fingers (4u/2u), bottom row first: the drain net of each, iref for the two reference
@@ -400,6 +400,10 @@ for row in rows:
     y1, y2 = row.rail
     rect(M1, 0.0, y1, x2, y2)
     stack(M1, M4, x1, y1, x2, y2)
+    if row in rows[:10]:
+        # an array rail carries its eight fingers, so metal2 runs along it; no stub crosses it
+        rect(M2, -0.2, y1, x1, y2)
+        via(VIA1, -0.2, y1, x1, y2)
     reach[net] += [y1, y2]
 
 # capacitor plates: bottom (metal5) to vss, top (topmetal1) to vsw
