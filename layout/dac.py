@@ -358,7 +358,6 @@ def divider(y):
 
 # rows, bottom to top
 rows = units(0.0)
-array_top = rows[-1].top
 for build in (lambda y: switches(y, "a"), lambda y: switches(y, "b"), lambda y: drivers(y, "nmos"),
               lambda y: drivers(y, "pmos"), cascodes, divider):
     rows.append(build(rows[-1].top + ROW_GAP))

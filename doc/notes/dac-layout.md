@@ -1,0 +1,145 @@
+# DAC layout
+
+The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). Both instances in the channel use this cell.
+
+![dac layout](../dac-layout.png)
+
+## Floorplan
+
+The cell is 113.8 um wide and 283.3 um high (32,249 um²). Every device sits in one of sixteen horizontal rows, which are stacked from the bottom:
+
+| Rows | Contents |
+|---|---|
+| 0 to 9 | unit array, ten fingers of 4u/2u a row at a pitch of 3.6 um, rows 10.5 um apart |
+| 10, 11 | steering pairs of half a, then half b, each bit's tail switch beside its dump switch, bit 0 at the left, and the two keepers of the half at the right end |
+| 12, 13 | switch gate drivers, nmos then pmos, bit 4 at the left; each bit has its inverter, tail driver and dump driver side by side |
+| 14 | the two dump cascodes and the `zero` pull-down under one thick-oxide region |
+| 15 | gate divider: the 10 kohm resistor and the 40 kohm resistor as four segments of 19.25 um linked at their heads |
+| top | the 5 pF `vsw` capacitor, 58 um square |
+
+Each row of MOS devices has its substrate or well tie on a Metal1 rail below it. Above the array the gates of each device are joined by a poly comb over the active area and contacted beyond the last finger. Above each row lies its own channel of Metal3 tracks, one a net, and every terminal reaches its track through one Metal2 stub. The steering pairs' sources leave downwards into a second channel below their row. Every track runs right into a spine of 40 Metal4 buses, one a net, at the right edge of the cell, and meets its own bus in one stack of cuts. The spine is ordered so that `vdd` lies between the outputs and dumps and the switch gate buses, and the switch rows carry their output, dump and keeper gate tracks first with a gap of 1.2 um before the switch gates.
+
+## Unit array
+
+The 62 unit fingers and the two reference fingers (`xra`, `xrb`) fill an 8 by 8 array inside a ring of 36 dummy fingers, whose gates, drains and sources are tied to `vss`. Each finger is a separate instance of the same cell. The drain net of each finger, bottom row first:
+
+| Row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 8 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 |
+| 7 | sb3 | sa3 | sb3 | sa3 | sb3 | sa3 | sb3 | sa3 |
+| 6 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 |
+| 5 | sa2 | sb2 | sb1 | iref | sb0 | sa1 | sb2 | sa2 |
+| 4 | sa2 | sb2 | sa1 | sa0 | iref | sb1 | sb2 | sa2 |
+| 3 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 |
+| 2 | sa3 | sb3 | sa3 | sb3 | sa3 | sb3 | sa3 | sb3 |
+| 1 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 | sa4 | sb4 |
+
+The pattern is point-symmetric about the array's centre. Every bit's half with two or more fingers has its centroid there, and the single fingers of bit 0 (`sa0`, `sb0`) and the two reference fingers each form a pair about the centre. Bit 4 takes rows 1, 3, 6 and 8, bit 3 rows 2 and 7, and the lower bits and the reference the two middle rows. The sources drop to the row's `vss` rail, and a Metal1 line above each row joins the gates to the `iref` track.
+
+## Ports
+
+Every port is a Metal4 bus of the spine, labelled in the top cell near the upper end of the bus.
+
+| Port | Bus from | Bus to |
+|---|---|---|
+| `vss` | array, row 0 | capacitor (leftmost bus) |
+| `vsw` | pmos driver row | capacitor |
+| `iref` | array | switch row b |
+| `outa`, `outb` | switch row a, b | |
+| `dumpa`, `dumpb` | switch row a, b | cascode row |
+| `vdd` | cascode row | divider |
+| `zero` | cascode row | |
+| `c4` to `c0` | nmos driver row | pmos driver row (rightmost buses) |
+
+## Current ratings
+
+The wires are sized for the Q path at trim code 15 (4.3 mA, 2.15 mA a half, 69 uA a unit finger), against the limits at 105 C quoted in the modulator layout note, section Wiring (Metal2 to Metal5 2 mA/um, 0.4 mA a cut). Metal1 is not relied on for more than one finger: the array rails are strapped by Metal2.
+
+| Path | Metal | Carries at most | Rated |
+|---|---|---|---|
+| bit 4 tracks in an array row | Metal3, 1.0 um | 4 fingers, 0.28 mA | 2 mA |
+| bit 4 buses and the switch rows' bit 4 tracks | Metal4 and Metal3, 1.0 um, 4 cuts a crossing | 16 fingers, 1.11 mA | 1.6 mA |
+| bit 3 buses | Metal4 0.8 um, 2 cuts a crossing | 8 fingers, 0.55 mA | 0.8 mA |
+| output and dump tracks and buses | Metal3 1.2 um, Metal4 1.5 um, 6 cuts a crossing | 2.15 mA | 2.4 mA |
+| cascode strips | Metal2 stub 0.26 um, 2 cuts into the track | 0.36 mA | 0.52 mA |
+| `vdd` track of the cascodes and its bus | Metal3 2.4 um, Metal4 2.5 um | 4.3 mA | 4.8 mA |
+| `vss` bus | Metal4 2.5 um | 4.4 mA | 5.0 mA |
+| array rails | Metal1 and Metal2, 0.7 um, 5 cuts into the bus | 8 fingers, 0.55 mA | 1.4 mA |
+
+## Extraction
+
+Magic extracts 1870 fF of wiring capacitance in all. The table gives each net's total, couplings included:
+
+| Net | Estimate in the schematic | Extracted |
+|---|---|---|
+| `outa`, `outb` | 40 fF | 46, 46 fF |
+| `dumpa`, `dumpb` | 40 fF | 101, 109 fF |
+| `iref` | 60 fF | 242 fF |
+| `sa0` to `sa4` | 3 to 18 fF | 45 to 122 fF |
+| `b0` to `b4`, `n0` to `n4` | 3 to 8 fF | 90 to 116 fF |
+| `vsw` | 20 fF | 47 fF |
+| `gcas` | 5 fF | 67 fF |
+
+The outputs are close to their estimate. The bit nodes, the switch gates and the dumps carry their tracks and buses across the cell, and most of it is coupling between neighbouring tracks of the same kind (`sa4` to `sb4` 45 fF, `b0` to `b1` 30 fF). No switch gate couples more than 4 fF to an output or a dump. The gate line's 242 fF adds about 5% to the 4.5 pF of unit gates.
+
+## Checks
+
+`signoff run signoff/dac.toml -j 2` ends SIGNOFF PASS: DRC with no errors in the kit's KLayout deck, LVS with 71 devices and 14 ports matched (the reference fingers merge, and so do the divider's four segments), and extraction. The schematic `cells/dac.sp` has lost its estimated wire loads and is otherwise unchanged. The planted fault `dac_unit_wrong_bit` wires one bit 4 finger of half a to `sa3`, and LVS refuses it (`xa3` W=36 against 32, `xa4` W=60 against 64).
+
+`dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers, holds `vsw` at 1.2 V and the outputs and dumps at the doublet emitters' level (1.40 V less a VBE of 0.88 V at 27 C and -1.87 mV/K), sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
+
+The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0`:
+
+| Corner | Step (both halves) | INL, nominal | DNL, nominal | INL over 30 samples |
+|---|---|---|---|---|
+| tt | 94.3 uA | 0.00015 | 0.00012 | 0.0065 to 0.048 |
+| slow_cold | 71.6 uA | 0.00016 | 0.00022 | 0.0044 to 0.067 |
+| fast_hot | 113.8 uA | 0.00009 | 0.00011 | 0.0046 to 0.038 |
+
+All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance, so the nominal figures only show that every bit carries its weight. The largest, 0.067 of a step in sample 4 at slow_cold, leaves the row's 0.5 with a wide margin.
+
+## Channel with the extracted DAC
+
+With the `layout` key in `signoff/mekvane.toml` both DAC instances of the channel benches are the extracted cell. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
+
+| Figure | Corner | Schematic DAC | Extracted DAC |
+|---|---|---|---|
+| `rms_phase_deg` | tt, -40 / 85 C | 2.73 / 3.18 | 2.62 / 3.01 |
+| | slow_cold, -40 / 85 C | 3.79 / 4.58 | 3.65 / 4.41 |
+| | fast_hot, -40 / 85 C | 2.20 / 2.56 | 2.09 / 2.49 |
+| `rms_gain_db` | tt, -40 / 85 C | 0.510 / 0.509 | 0.493 / 0.497 |
+| | slow_cold, -40 / 85 C | 0.599 / 0.564 | 0.595 / 0.565 |
+| | fast_hot, -40 / 85 C | 0.474 / 0.445 | 0.456 / 0.438 |
+| `avg_gain_db` | tt, -40 / 85 C | 1.12 / 0.71 | 1.21 / 0.78 |
+| | slow_cold, -40 / 85 C | -0.38 / -0.90 | -0.33 / -0.85 |
+| | fast_hot, -40 / 85 C | 2.40 / 1.71 | 2.57 / 1.80 |
+| `rms_phase_wide_deg` | tt / slow_cold / fast_hot | 3.48 / 4.48 / 3.49 | 3.40 / 4.38 / 3.45 |
+
+The rms phase falls by 0.07 to 0.17 degrees, the rms gain moves by 0.02 dB at most, and the average gain rises by 0.05 to 0.17 dB. The stretch row `rms_phase_wide` stays above its 4 degrees at slow_cold on both.
+
+`trimstep` at tt (`signoff sim`, `--samples 0`):
+
+| Figure | Schematic DAC | Extracted DAC |
+|---|---|---|
+| `switch_error_db` | 0.0069 | 0.0050 |
+| `step_error_db` | 0.0090 | 0.0123 |
+| `gate_line_tau_ns` | 1.37 | 1.45 |
+| `trim_tau_ns` | 3.76 | 4.15 |
+| `trim_span_db` | 6.31 | 6.34 |
+| `dac_headroom_v` | 0.108 | 0.108 |
+| state 0 ripple, 10 MHz part peak to peak | 0.001% | 0.028% |
+
+The extracted run did not finish inside the bench's 30 minutes, so signoff printed no figures. The values in the right column are the bench's own lines in its `command.log`, which stop before the ripple of state 2. The gate line's 242 fF shows as 6% on its time constant, and every trim step settles within 0.013 dB in 25 ns against the budget of 0.03 dB. The ripple on the state 0 tone is twenty times that of the schematic and a sixth of the readout's 0.015 dB for logic-supply ripple; its path has not been traced.
+
+## Simulation cost
+
+The extracted netlist holds 292 devices where the schematic holds 72. Magic extracts each finger as a device of its own, the 36 dummies stay in the netlist with all terminals on `vss`, and the divider is five resistors. Together with 543 coupling capacitors, this doubled the time of every transient point of the channel: the first transient of `trimstep` took 7.0 minutes against 3.2 minutes on the schematic DAC in a run beside it, over the same 15,541 points. The long benches (`cal`, `function`) can be expected to take about twice as long.
+
+## Failures met
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| DRC TGO.e, twice, between the cascodes | the nmosHV cells' own thick-oxide regions stood 0.79 um apart | one region over the three devices |
+| LVS refused the schematic: ideal element `cw_gcas` | the estimated wire loads cannot be drawn, and this one stood with the cascodes, apart from the other 26 | all 27 removed from `cells/dac.sp`; the extracted netlist replaces them |
+| first cut: 2457 fF of wiring, `b0` coupled 12 to 25 fF to each output and dump | the capacitor stood beside the array, so every track crossed 60 um more, and each switch row's tracks lay in order of use, a switch gate between an output and a dump | capacitor moved to the top, the output, dump and keeper gate tracks first and a gap before the gates, buses ordered |
+| first cut: 2 cuts (0.8 mA) into each bit 4 bus and a 1.2 um `vdd` track for 4.3 mA | widths were set for the tracks and not for their crossings | bit 3 and 4 tracks and buses widened, `vdd` 2.4 um |
