@@ -6,8 +6,8 @@ bench::init
 set temp [bench::setting SIGNOFF_TEMP]
 set reference [expr {2 * 48.4e-6 * ($temp + 273.15) / 300.15}]
 
-# the tails and dumps stand at the lower bases' 1.40 v less one vbe (0.88 v at 27 c, -1.87 mv/k),
-# 0.40 v at -40 c and 0.62 v at 85 c; vsw is the bias's 1.2 v switch gate rail
+# the tails and dumps stand at the lower bases' 1.40 v less one vbe of 0.88 v at 27 c and -1.87 mv/k,
+# which gives 0.40 v at -40 c and 0.63 v at 85 c. vsw is the bias's 1.2 v switch gate rail.
 set tail [expr {1.40 - (0.88 - 1.87e-3 * ($temp - 27))}]
 set lines [list "dac inl" ".include $bench::header" ".include $bench::netlist"]
 lappend lines ".param vdd=$bench::vdd" ".param vddl=$bench::vddl"
