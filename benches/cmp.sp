@@ -1,4 +1,4 @@
-cmp: offset and delay at three input levels, inputs ramped across the threshold
+cmp: offset and delay at three input levels, inputs ramped across the threshold, and overdrive recovery
 * ina ramps from -12 mv to +12 mv about inb over 64 strobes and back again
 * each input is a detector buffer output, about 1 kohm with its route
 * the input levels span the buffered readings from no signal to a trial 1.6 db above a -15 dbm tone
@@ -50,10 +50,33 @@ cw_decision1 decision1 0 10f
 cw_decision2 decision2 0 10f
 cw_decision3 decision3 0 10f
 
+* overdrive recovery: the loop's last four strobes, one every 50 ns in the second half of a hold
+* the last difference stays for 350 ns and then flips, which gives the settled output and the gain
+* comparator 4 sees +45, -145, -45 and +2.6 mv, comparator 5 the same with the signs swapped
+* own supplies, so the current figures above keep to comparators 1 to 3
+.param od_level=1.1
+vdd_od vdd_od 0 {vdd}
+vddl_od vddl_od 0 {vddl}
+vst_od strobe_od_s 0 pulse(0 {vddl} 37.5n 100p 100p 12.4n 50n)
+xbst_od strobe_od strobe_od_s vddl_od 0 sg13g2_buf_2
+cw_strobe_od strobe_od 0 15f
+vod od 0 pwl(0 45m 50n 45m 51n -145m 100n -145m 101n -45m 150n -45m 151n 2.6m 500n 2.6m 501n -2.6m)
+vodm odm 0 pwl(0 -45m 50n -45m 51n 145m 100n 145m 101n 45m 150n 45m 151n -2.6m 500n -2.6m 501n 2.6m)
+vlevel_od level_od 0 {od_level}
+xsa4 ina4 level_od od 0 source
+xsb4 inb4 level_od zero 0 source
+xsa5 ina5 level_od odm 0 source
+xsb5 inb5 level_od zero 0 source
+xcmp4 ina4 inb4 strobe_od decision4 nbias vdd_od vddl_od 0 cmp
+xcmp5 ina5 inb5 strobe_od decision5 nbias vdd_od vddl_od 0 cmp
+cw_decision4 decision4 0 10f
+cw_decision5 decision5 0 10f
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save strobe vddl decision1 decision2 decision3 ina1 inb1 ina2 inb2 ina3 inb3 i(vddl) i(vdd) xcmp2.pre_p xcmp2.pre_n
++ decision4 decision5 xcmp4.pre_p xcmp4.pre_n xcmp5.pre_p xcmp5.pre_n
 op
 tran 50p 3.2025u
 let half = v(vddl)[0]/2
@@ -112,5 +135,55 @@ echo "delay_ns = $&slowest"
 echo "icmp_ua = $&icmp_ua"
 echo "ipre_ua = $&ipre_ua"
 echo "pre_level_v = $&pre_level_v"
+
+* overdrive recovery, read 0.5 ns before a strobe: the last at 187.5 ns, settled at 487.5 and 837.5 ns
+let worst_error = 0
+let wrong = 0
+let pre4 = v(xcmp4.pre_p) - v(xcmp4.pre_n)
+let pre5 = v(xcmp5.pre_p) - v(xcmp5.pre_n)
+foreach k 4 5
+  let before_last = -1
+  let settled_last = -1
+  let settled_flip = -1
+  let last_decision = -1
+  meas tran before_last find pre$k at=187n
+  meas tran settled_last find pre$k at=487n
+  meas tran settled_flip find pre$k at=837n
+  meas tran last_decision find v(decision$k) at=197.5n
+  if last_decision < 0
+    echo "cmp bench: comparator $k has no decision at the last strobe"
+    quit 1
+  end
+
+  * the last difference is +2.6 mv on comparator 4 and -2.6 mv on comparator 5
+  if $k = 4
+    let gain = (settled_last - settled_flip)/5.2m
+    let right = last_decision gt half
+  else
+    let gain = (settled_flip - settled_last)/5.2m
+    let right = last_decision lt half
+  end
+  if gain < 1
+    echo "cmp bench: comparator $k preamplifier gain $&gain, the settled points are not valid"
+    quit 1
+  end
+  let pre_mv = floor(1e4*before_last + 0.5)/10
+  let settled_mv = floor(1e4*settled_last + 0.5)/10
+  let error_mv = floor(1e5*abs(before_last - settled_last)/gain + 0.5)/100
+  let gain_round = floor(10*gain + 0.5)/10
+  echo "overdrive_pre_mv_$k = $&pre_mv"
+  echo "overdrive_settled_mv_$k = $&settled_mv"
+  echo "overdrive_error_mv_$k = $&error_mv"
+  echo "pre_gain_$k = $&gain_round"
+  echo "overdrive_right_$k = $&right"
+  if error_mv > worst_error
+    let worst_error = error_mv
+  end
+  if right < 0.5
+    let wrong = wrong + 1
+  end
+end
+echo "overdrive_error_mv = $&worst_error"
+echo "overdrive_wrong = $&wrong"
 .endc
 .end
