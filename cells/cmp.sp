@@ -4,12 +4,14 @@
 xptail pre_tail nbias vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u     $ 40 ua
 xpin_a load_a ina pre_tail vss sg13_lv_nmos w=60u l=5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u    $ 300 um2 a side, 0.32 mv sigma for the pair, inputs up to 1.8 v
 xpin_b load_b inb pre_tail vss sg13_lv_nmos w=60u l=5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u    $ 300 um2 a side, 0.32 mv sigma for the pair, inputs up to 1.8 v
-xld_a load_a load_a vdd vdd sg13_hv_pmos w=60u l=4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u       $ low overdrive leaves the pair out of triode at 2.3 v, 240 um2 for 0.2% match
-xlm_a pre_p load_a vdd vdd sg13_hv_pmos w=60u l=4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u        $ as xld_a
-xld_b load_b load_b vdd vdd sg13_hv_pmos w=60u l=4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u       $ as xld_a
-xlm_b pre_n load_b vdd vdd sg13_hv_pmos w=60u l=4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u        $ as xld_a
-xrl_p pre_p vss vss rppd w=1u l=165u                                                                 $ 42 kohm, 0.85 v for the strongarm pair and a gain near 20
-xrl_n pre_n vss vss rppd w=1u l=165u                                                                 $ as xrl_p
+xld_a load_a load_a vdd vdd sg13_hv_pmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u          $ low overdrive keeps the pair out of triode at 2.3 v, short so the load pole recovers from overdrive within a strobe
+xlm_a pre_p load_a vdd vdd sg13_hv_pmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u           $ as xld_a
+xld_b load_b load_b vdd vdd sg13_hv_pmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u          $ as xld_a
+xlm_b pre_n load_b vdd vdd sg13_hv_pmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u           $ as xld_a
+xbl_a load_a nbias vss vss sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u          $ about 2.5 ua, keeps the starved diode on; 36 um2 so its mismatch stays small
+xbl_b load_b nbias vss vss sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u          $ as xbl_a
+xrl_p pre_p vss vss rppd w=1u l=147u                                                                 $ 38 kohm, 0.85 v at 22.5 ua for the strongarm pair
+xrl_n pre_n vss vss rppd w=1u l=147u                                                                 $ as xrl_p
 cw_load_a load_a vss 3f
 cw_load_b load_b vss 3f
 cw_pre_n pre_n vss 2f
