@@ -16,7 +16,7 @@ Each hold is 1 pF of cap_cmim behind an `sg13_hv_nmos` switch. The switch gate s
 
 Each hold drives an `sg13_lv_pmos` source follower of 120 um2 at 80 uA in its own well, whose output (`rd_i`, `rd_q`) is what the comparator sees. The followers' sources are long `sg13_hv_pmos` devices at low overdrive, so that their current mismatch moves the outputs by little.
 
-The comparator's preamplifier is an `sg13_lv_nmos` pair of 300 um2 a side on `vdd`, because the buffered readings lie between 0.9 and 1.8 V. Its tail current comes from the detector (`nbias`), and PMOS diodes and mirrors fold each side into a 42 kohm resistor to `vss`, which sets the StrongARM's input level near 0.85 V with a gain of about 20. The StrongARM and its latch are unchanged on `vddl`.
+The comparator's preamplifier is an `sg13_lv_nmos` pair of 300 um2 a side on `vdd`, because the buffered readings lie between 0.9 and 1.8 V. Its tail current comes from the detector (`nbias`), and PMOS diodes and mirrors (30u/2u) fold each side into a 38 kohm resistor to `vss`, which sets the StrongARM's input level near 0.85 V with a gain of 10 to 13. Each diode carries a bleed of about 3 uA, so that neither turns off at full overdrive (see the note "Comparator preamplifier remembering an overdrive"). The StrongARM and its latch are unchanged on `vddl`.
 
 | Pin | Cell | Function |
 |---|---|---|
@@ -25,7 +25,7 @@ The comparator's preamplifier is an `sg13_lv_nmos` pair of 300 um2 a side on `vd
 
 ## Offsets
 
-The comparison adds both hold buffers and the preamplifier in full. From the kit's mismatch parameters the buffer pair gives 0.28 mV sigma, the preamplifier pair (300 um2 a side) 0.32 mV, its load mirrors (240 um2 each) about 0.15 mV and the buffer current sources about 0.1 mV. With the load resistors this comes to about 0.5 mV sigma, or 1.5 mV at 3 sigma, against 1.8 mV for 0.04 dB on a 0.5 V reading.
+The comparison adds both hold buffers and the preamplifier in full. From the kit's mismatch parameters the buffer pair gives 0.28 mV sigma, the preamplifier pair (300 um2 a side) 0.32 mV, its load mirrors (60 um2 each since the overdrive fix, 240 um2 before) about 0.3 mV and the buffer current sources about 0.1 mV. With the load resistors this came to about 0.5 mV sigma, or 1.5 mV at 3 sigma, against 1.8 mV for 0.04 dB on a 0.5 V reading. The smaller mirrors and the bleed devices raise it to about 0.55 mV (1.65 mV at 3 sigma), an estimate that no mismatch run of the new preamplifier has checked yet.
 
 Three mismatch samples of the `cmp` bench at tt (nine comparators, preamplifier and StrongARM alone) gave offsets of 0.19 mV in seven and 0.56 mV in two, read in ramp steps of 0.375 mV. Three mismatch samples of the `det` bench at tt gave `buffer_offset_mv` of 0.62, 0.26 and 0.33 mV for the two hold buffers. These are too few samples for a sigma, and the whole path over mismatch is judged by `cal` over its five samples, which was not run here.
 
@@ -63,7 +63,7 @@ The same three `det` samples read 537, 446 and 238 mV for the 80 mV tone. In the
 
 The held reading is about 4% smaller than the reading at `x` (506 mV at tt), because the track buffer's gain is below 1 and its current source has a finite output resistance. The `settle_db` figure at slow_cold (1.9 mV on 686 mV) compares the Q hold after one clock of tracking with the I hold 12 ns after its own switch opened, and it leaves little of the 0.03 dB settling line for the RF path. Which of the two holds was still moving was not resolved, and with the 200 um2 preamplifier pair the same figure was 0.004 dB, so the larger pair's capacitance on `rd` slows the holds at slow_cold. The bench draws 1.55 mA from `vdd` at tt (detector and preamplifier), against 0.63 mA for the detector before, most of the increase in the track buffer (600 uA) and the two hold buffers (80 uA each).
 
-`cmp` bench (schematic): offset and delay with the inputs ramped by 0.375 mV a strobe at 1.0, 1.35 and 1.75 V, each behind 1 kohm. Without mismatch the offset is that of the circuit alone.
+`cmp` bench (schematic): offset and delay with the inputs ramped by 0.375 mV a strobe at 1.0, 1.35 and 1.75 V, each behind 1 kohm. Without mismatch the offset is that of the circuit alone. The table below is from the preamplifier with 60u/4u loads; the figures after the overdrive fix are in the note "Comparator preamplifier remembering an overdrive".
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -1,0 +1,47 @@
+# Comparator preamplifier remembering an overdrive
+
+## Symptom
+
+In a `cal` run of one mismatch sample at tt (schematic), the successive-approximation search decided its last bit the wrong way. The held difference at the three strobes before the last was +44.7, -144.1 and -43.7 mV. At the last strobe, 50 ns later, the difference at the preamplifier input was +2.6 mV, but `pre_p - pre_n` was still +252 mV, of the sign left by the earlier strobes, where about -41 mV was expected. The `cmp` bench ramps its inputs by 0.375 mV a strobe and never drove the preamplifier hard, so it could not show this.
+
+## Cause
+
+The preamplifier's PMOS diode loads were 60u/4u, chosen for a low overdrive and 240 um2 of area. Their gate capacitance against their own transconductance makes the load node slow, so a step of 47 mV at the input still left about 4 mV of error (referred to the input) 37 ns later. A large overdrive makes it worse, because the whole tail then flows on one side and the other diode turns off, and it must first be charged back into conduction by the pair.
+
+The two parts were separated by hand runs of the bench's overdrive case alone (tt, schematic, 900 ns transient). A bleed of about 5 uA or 10 uA in each diode, with the 60u/4u loads kept, lowered `overdrive_error_mv` only to 2.54 and 1.76 mV, and 45u/3u loads with the 5 uA bleed to 0.29 mV. Loads of 30u/2u without a bleed gave 0.01 mV. The load pole is therefore the main cause, and the starved diode adds to it.
+
+## Fix
+
+The loads are 30u/2u, at the same width-to-length ratio, so the same overdrive and headroom at 2.3 V, with a quarter of the capacitance. Each diode also carries a bleed of about 3 uA from `nbias` (`xbl_a`, `xbl_b`, 6u/6u `sg13_hv_nmos`), so neither load turns off at full overdrive. The bleed flows in the mirrors too, so the output resistors are shortened to 147 um (about 38 kohm), which keeps `pre_p` and `pre_n` near 0.85 V. The ports, the input pair and the tail are unchanged.
+
+The mirrors' area falls from 240 to 60 um2, so their share of the offset (estimated at 0.15 mV in the readout design) roughly doubles to about 0.3 mV, and the bleed devices add their own current mismatch. The input pair's 0.32 mV sigma is unchanged. No mismatch samples of the new preamplifier have been run yet, so this total is still an estimate.
+
+## Test
+
+The `cmp` bench has two more comparators with their own supplies, so the current figures still hold the first three alone. Their strobe rises every 50 ns in the second half of a hold, as in the loop. Comparator 4 sees differences of +45, -145, -45 and +2.6 mV at 1.1 V behind 1 kohm, and comparator 5 the same with the signs swapped, so each diode is starved once. The last difference stays for 350 ns and then flips, so the settled output and the gain come from the same comparator.
+
+| Figure | Meaning |
+|---|---|
+| `overdrive_pre_mv_4`, `_5` | `pre_p - pre_n` 0.5 ns before the last strobe |
+| `overdrive_settled_mv_4`, `_5` | the same 300 ns later, settled |
+| `pre_gain_4`, `_5` | settled output change over the 5.2 mV input change |
+| `overdrive_error_mv` | the larger of the two output errors at the last strobe, referred to the input |
+| `overdrive_wrong` | last decisions that came out wrong (0, 1 or 2) |
+
+## Figures
+
+`cmp` bench, schematic, `signoff sim ... cmp --corner tt,slow_cold,fast_hot --samples 0`, before and after the fix.
+
+| Figure | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| `overdrive_error_mv` | 4.05 | 0.01 | 3.94 | 0.01 | 4.36 | 0.01 |
+| `overdrive_wrong` | 2 | 0 | 2 | 0 | 2 | 0 |
+| `overdrive_pre_mv_4` | -18.5 | 29.6 | -19.3 | 33.5 | -19.7 | 25.9 |
+| `pre_gain_4` | 12.8 | 11.4 | 14.4 | 12.9 | 11.2 | 10.0 |
+| `offset_mv` | 0.19 | 0 | 0 | 0 | 0.19 | 0 |
+| `hysteresis_mv` | 0.25 | 0.13 | 0.62 | 0.58 | 0.24 | 0.13 |
+| `delay_ns` | 1.88 | 2.44 | 2.89 | 3.03 | 1.64 | 2.16 |
+| `ipre_ua` | 90.7 | 102.9 | 70.5 | 79.5 | 108.3 | 123.2 |
+| `pre_level_v` | 0.88 | 0.90 | 0.75 | 0.76 | 0.95 | 0.98 |
+
+The gain falls by about a tenth, because the bleed flows in the shorter output resistors but not through the pair. The ramp's offset and hysteresis are read in steps of 0.375 mV and are no worse. The delay grew by 0.14 to 0.56 ns. It is read at the strobe where the decision flips, whose input difference depends on where the threshold falls between two ramp steps, so part of the change most likely follows the offset moving from 0.19 mV to 0 (slow_cold had an offset of 0 before the fix and the longest delay). The rest is the lower gain. Even 3.03 ns leaves most of the 12.4 ns strobe.
