@@ -142,16 +142,17 @@ let wrong = 0
 let pre4 = v(xcmp4.pre_p) - v(xcmp4.pre_n)
 let pre5 = v(xcmp5.pre_p) - v(xcmp5.pre_n)
 foreach k 4 5
-  let before_last = -1
-  let settled_last = -1
-  let settled_flip = -1
-  let last_decision = -1
+  * a failed meas keeps the value set here, which no node of the bench can reach
+  let before_last = 99
+  let settled_last = 99
+  let settled_flip = 99
+  let last_decision = 99
   meas tran before_last find pre$k at=187n
   meas tran settled_last find pre$k at=487n
   meas tran settled_flip find pre$k at=837n
   meas tran last_decision find v(decision$k) at=197.5n
-  if last_decision < 0
-    echo "cmp bench: comparator $k has no decision at the last strobe"
+  if before_last > 50 or settled_last > 50 or settled_flip > 50 or last_decision > 50
+    echo "cmp bench: comparator $k was not measured at the last strobe or when settled"
     quit 1
   end
 
