@@ -45,3 +45,17 @@ The `cmp` bench has two more comparators with their own supplies, so the current
 | `pre_level_v` | 0.88 | 0.90 | 0.75 | 0.76 | 0.95 | 0.98 |
 
 The gain falls by about a tenth, because the bleed flows in the shorter output resistors but not through the pair. The ramp's offset and hysteresis are read in steps of 0.375 mV and are no worse. The delay grew by 0.14 to 0.56 ns. It is read at the strobe where the decision flips, whose input difference depends on where the threshold falls between two ramp steps, so part of the change most likely follows the offset moving from 0.19 mV to 0 (slow_cold had an offset of 0 before the fix and the longest delay). The rest is the lower gain. Even 3.03 ns leaves most of the 12.4 ns strobe.
+
+`cal` (schematic, the whole channel, `signoff sim ... cal --corner tt --samples 5 -j 2`, with the fix). The run was stopped after the nominal run and the first mismatch sample, so samples 2 to 5 were not read.
+
+| Figure | tt | tt, sample 1 |
+|---|---|---|
+| `trim_code` | 7 | 6 |
+| `imbalance_db` | 0.107 | 0.207 |
+| `untrimmed_imbalance_db` | 0.308 | 0.579 |
+| `settle_db` | 0.955 | 0.903 |
+| `kick_mv` | 0.39 | 0.39 |
+| `hold_drift_mv` | 0.92 | 1.08 |
+| Q minus I at the four strobes (mV) | +31.9, -148.8, -73.2, -22.7 | +74.0, -130.2, -39.3, +19.0 |
+
+In both runs the trim code agrees with the sign of every held difference. The differences at the last strobe are 19 mV and more, so these runs do not test a near tie after an overdrive the way the `cmp` case does.
