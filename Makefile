@@ -13,6 +13,10 @@ LAYOUT_CELLS = vm dac
 LAYOUT_GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_PNG = $(LAYOUT_CELLS:%=doc/%-layout.png)
 
+# lvs netlists: the schematic without its estimated wire loads, which only the
+# channel's simulations of the schematic use
+LVS_NETLISTS = $(LAYOUT_CELLS:%=build/lvs/%.sp)
+
 .PHONY: all rtl layout layout-png sim check signoff test cal-ripple crossed clean
 
 all: rtl
@@ -23,7 +27,11 @@ build/rtl/ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s ctrl_cosim -o $@ $(RTL_SOURCES)
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
+
+build/lvs/%.sp: cells/%.sp
+	mkdir -p $(dir $@)
+	grep -v '^cw_' $< > $@
 
 build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)

@@ -9,6 +9,7 @@ xrcb gcas vss vss rppd w=0.5u l=77u   $ 40 kohm, 50 ua in the divider
 xcza gcas zero vss vss sg13_hv_nmos w=12u l=0.5u ng=2 as=2.72p ad=2.72p ps=14.72u pd=14.72u   $ holds gcas near 0.3 v against 10 kohm with a 1.08 v gate
 xcasa vdd gcas dumpa vss sg13_hv_nmos w=120u l=0.45u ng=12 as=23.5p ad=21.5p ps=131.3u pd=118.6u   $ up to 30 units at low overdrive, so the dump stays above the dummy emitter at 2.3 v and 85 c
 xcasb vdd gcas dumpb vss sg13_hv_nmos w=120u l=0.45u ng=12 as=23.5p ad=21.5p ps=131.3u pd=118.6u   $ as xcasa
+cw_gcas gcas vss 5f
 
 * follower load on the gate line
 xra iref iref vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=4.68u pd=4.68u   $ one unit, two thirds of the pin load
@@ -92,4 +93,31 @@ xda4 dumpa n4 sa4 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.42p ad=4.64p ps=9.42
 xsb4 outb b4 sb4 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.42p ad=4.64p ps=9.42u pd=4.64u   $ 16 fingers of 2 um, as xsa0
 xdb4 dumpb n4 sb4 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.42p ad=4.64p ps=9.42u pd=4.64u   $ matches xsb4
 
+* estimated wire loads
+cw_sa0 sa0 vss 3f
+cw_sb0 sb0 vss 3f
+cw_sa1 sa1 vss 4f
+cw_sb1 sb1 vss 4f
+cw_sa2 sa2 vss 6f
+cw_sb2 sb2 vss 6f
+cw_sa3 sa3 vss 10f
+cw_sb3 sb3 vss 10f
+cw_sa4 sa4 vss 18f
+cw_sb4 sb4 vss 18f
+cw_b4 b4 vss 8f
+cw_b3 b3 vss 5f
+cw_b2 b2 vss 4f
+cw_b1 b1 vss 3f
+cw_b0 b0 vss 3f
+cw_n4 n4 vss 8f
+cw_n3 n3 vss 5f
+cw_n2 n2 vss 4f
+cw_n1 n1 vss 3f
+cw_n0 n0 vss 3f
+cw_outa outa vss 40f
+cw_outb outb vss 40f
+cw_dumpa dumpa vss 40f
+cw_dumpb dumpb vss 40f
+cw_iref iref vss 60f
+cw_vsw vsw vss 20f
 .ends dac

@@ -1,6 +1,6 @@
 # DAC layout
 
-The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). Both instances in the channel use this cell.
+The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). The channel's benches still simulate the schematic of the DAC, because the extracted cell doubles the time of every transient (see Simulation cost).
 
 ![dac layout](../dac-layout.png)
 
@@ -100,7 +100,7 @@ All in units of one step. Without mismatch the output resistance of the units an
 
 ## Channel with the extracted DAC
 
-With the `layout` key in `signoff/mekvane.toml` both DAC instances of the channel benches are the extracted cell. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
+The figures below come from runs with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. That key is not in the configuration now. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
 
 | Figure | Corner | Schematic DAC | Extracted DAC |
 |---|---|---|---|
@@ -134,6 +134,8 @@ The extracted run did not finish inside the bench's 30 minutes, so signoff print
 ## Simulation cost
 
 The extracted netlist holds 292 devices where the schematic holds 72. Magic extracts each finger as a device of its own, the 36 dummies stay in the netlist with all terminals on `vss`, and the divider is five resistors. Together with 543 coupling capacitors, this doubled the time of every transient point of the channel: the first transient of `trimstep` took 7.0 minutes against 3.2 minutes on the schematic DAC in a run beside it, over the same 15,541 points. The long benches (`cal`, `function`) can be expected to take about twice as long.
+
+`cal` at tt was then run twice side by side on commit 242854f (`signoff sim ... cal --corner tt --samples 0 -j 1`, one thread each, with two more runs on the machine): 27.1 minutes with the extracted DAC against 12.8 minutes with the schematic. A clean-clone CI run took 57 minutes with the schematic DAC, most of it `cal` and then `function` in turn, so with the extracted DAC it would come close to 110 minutes, against a target of 100 and a hard limit of 120. The channel therefore keeps the schematic DAC with its estimated wire loads, and `signoff/dac.toml` compares the layout with the schematic less those loads (`build/lvs/dac.sp`, made by `make layout`). The extraction shows the estimates to be low: the switch gates `b*` and `n*` carry 90 to 116 fF against 3 to 8 fF in the schematic, and the unit nodes `sa*` and `sb*` 45 to 132 fF against 3 to 18 fF. A floorplan with shorter tracks and fewer, wider switch fingers would cut both the capacitance and the device count.
 
 ## Failures met
 
