@@ -66,7 +66,7 @@ The I output is loaded by the active I doublets in state 0, and the Q output by 
 
 ## Fix
 
-Each doublet device is built from several separate instances, so that the independent area draws average out. This was first tried in copies of the netlist, and is now the schematic `cells/vm.sp` and its layout (see the next section). In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
+Not in place, because it lies in `vm`. Each doublet device should be built from several separate instances, so that the independent area draws average out. In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
 
 | Doublets, seeds 1 to 12, code 7 | State 4 error, rms over seeds | Range | rms phase, mean | rms phase, largest |
 |---|---|---|---|---|
@@ -84,60 +84,9 @@ The `states` bench was also run by hand (its own script, with the kit headers of
 | 4 | 7 | 3.17 deg | 0.49 dB | 1.02 dB |
 | 5 | 7 | 3.05 deg | 0.54 dB | 1.55 dB |
 
-The dummy doublets are split in the same way, so that the filter's load stays alike in every state. A larger doublet, as proposed for the gain spread, should be built from separate Nx=1 units in the same way.
+The dummy doublets must be split in the same way, so that the filter's load stays alike in every state. The modulator is drawn, so its layout must follow. A larger doublet, as proposed for the gain spread, should be built from separate Nx=1 units in the same way.
 
 A filter with a lower impedance would reduce ω R ΔC in proportion, but its emitter followers would need more current for the same swing, so it was not tried.
-
-## The split modulator
-
-`cells/vm.sp` now holds every large doublet device as four units of Nx=4 and every small one as four units of Nx=1, in the active and the dummy doublets, in the order of the second netlist copy. Total emitter area, tail currents and the gain per code are unchanged. The quads stay one Nx=8 instance each, because their draws turned state 4 of sample 4 by 0.2 degree at most (table above), and splitting them would add rows and capacitance at the quads' emitters, which already widens the modulator's phase spread over the codes.
-
-The `states` bench on the schematic modulator, seeds 1 to 12 at tt (`signoff sim signoff/mekvane.toml states --corner tt --schematic --samples 12 -j 2`), gives these figures. Samples 1 to 5 are the same chips as those of the second netlist copy above (the trim codes and average gains agree), and their rms phase lies 0.1 to 0.2 degree lower.
-
-| Sample, tt, schematic | Trim code | rms phase | rms gain | Average gain |
-|---|---|---|---|---|
-| 1 | 7 | 2.38 deg | 0.457 dB | 1.61 dB |
-| 2 | 6 | 2.64 deg | 0.478 dB | 0.98 dB |
-| 3 | 7 | 3.22 deg | 0.482 dB | 0.52 dB |
-| 4 | 7 | 2.99 deg | 0.481 dB | 1.03 dB |
-| 5 | 7 | 2.96 deg | 0.530 dB | 1.56 dB |
-| 6 | 6 | 3.36 deg | 0.473 dB | 1.00 dB |
-| 7 | 7 | 2.63 deg | 0.453 dB | 1.84 dB |
-| 8 | 8 | 2.41 deg | 0.456 dB | 2.62 dB |
-| 9 | 6 | 3.18 deg | 0.479 dB | 1.61 dB |
-| 10 | 6 | 3.30 deg | 0.460 dB | 1.68 dB |
-| 11 | 8 | 2.86 deg | 0.425 dB | 1.97 dB |
-| 12 | 8 | 2.61 deg | 0.411 dB | 2.11 dB |
-| no mismatch | 7 | 2.63 deg | 0.442 dB | 1.49 dB |
-
-The largest rms phase over the twelve chips is 3.36 degrees (sample 6), against 7.19 degrees in sample 4 of the modulator with whole devices. The same run at tt without mismatch gives 2.58 and 2.96 degrees at -40 and 85 C.
-
-The channel benches simulate the modulator's extracted netlist, and the netlist that signoff writes from the layout does not keep the small units apart: each group of four Nx=1 units becomes one device of Nx=4, while the Nx=4 units of the large devices stay apart (see the modulator layout note, Extraction). In the extracted channel each small device therefore still draws one area, as before the split, and only the split of the large devices reaches it. The device order differs from that of the layout with whole devices, so its samples are other chips. The `states` bench with the extracted modulator (`signoff sim signoff/mekvane.toml states --corner tt --samples 5 -j 2`), against the same run on the layout with whole devices (commit f3656be of the main line, run in a copy):
-
-| Sample, tt, extracted `vm` | rms phase, split / whole | rms gain, split / whole | Average gain, split / whole | Trim code, split / whole |
-|---|---|---|---|---|
-| 1 | 2.62 / 3.37 deg | 0.553 / 0.551 dB | 0.83 / 0.36 dB | 6 / 6 |
-| 2 | 2.97 / 2.92 deg | 0.629 / 0.551 dB | 0.74 / 1.26 dB | 7 / 6 |
-| 3 | 3.32 / 3.54 deg | 0.567 / 0.558 dB | 0.01 / 0.87 dB | 8 / 7 |
-| 4 | 4.54 / 3.09 deg | 0.659 / 0.469 dB | -0.14 / 2.26 dB | 6 / 7 |
-| 5 | 2.88 / 2.38 deg | 0.584 / 0.539 dB | 1.22 / 1.50 dB | 7 / 9 |
-| no mismatch | 2.91 / 2.80 deg | 0.535 / 0.508 dB | 0.89 / 0.93 dB | 7 / 7 |
-
-The worst sample moves from 3.54 to 4.54 degrees, which five samples of other chips cannot tell from chance. Without mismatch the split layout costs 0.11 degree and 0.027 dB at tt, from its larger wiring capacitance (634 fF against 514 fF).
-
-At the three corners without mismatch (`signoff sim signoff/mekvane.toml states --corner tt,slow_cold,fast_hot --samples 0 -j 2`, extracted `vm`):
-
-| Corner | rms phase | rms gain | Average gain | rms phase, 8.5 to 10.5 GHz | Trim code |
-|---|---|---|---|---|---|
-| tt, -40 C | 2.86 deg | 0.536 dB | 1.08 dB | 3.59 deg | 7 |
-| tt, 27 C | 2.91 deg | 0.535 dB | 0.89 dB | 3.59 deg | 7 |
-| tt, 85 C | 3.29 deg | 0.536 dB | 0.67 dB | 3.82 deg | 7 |
-| slow_cold, -40 C | 3.91 deg | 0.627 dB | -0.46 dB | 4.60 deg | 8 |
-| slow_cold, 85 C | 4.69 deg | 0.589 dB | -0.98 dB | 5.22 deg | 8 |
-| fast_hot, -40 C | 2.27 deg | 0.495 dB | 2.39 dB | 3.08 deg | 6 |
-| fast_hot, 85 C | 2.67 deg | 0.467 dB | 1.69 dB | 3.58 deg | 5 |
-
-The worst figures were 4.58 degrees, 0.599 dB and -0.90 dB with whole devices (slow_cold, in the same places), so every row stays met. The wide-band figure at tt is 3.59 degrees against 3.48 degrees (limit 4 degrees at tt). At slow_cold it is 4.60 degrees, which this run prints because every corner was asked for.
 
 ## Spread of `vbl`
 
