@@ -68,7 +68,7 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the typical, slow_cold and fast_hot corners of the locked limits, with fixed-seed mismatch where a row asks for it, checks the drawn modulator (DRC, LVS, extraction) in its own configuration, plants the faults of `signoff/mekvane.toml` in copies of the project, and judges each figure. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where the channel stands.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the typical, slow_cold and fast_hot corners of the locked limits, with fixed-seed mismatch where a row asks for it, checks the drawn modulator and the drawn DAC (DRC, LVS, extraction) in configurations of their own, plants the faults of `signoff/mekvane.toml` in copies of the project, and judges each figure. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where the channel stands.
 
 ## Commands
 
@@ -76,10 +76,10 @@ On a fresh machine of this kind, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and the modulator's layout, then runs the whole channel at typical with its logic acting and prints its calibration (`cal`) and its 16 states one a clock (`function`) |
+| `make sim` | builds the logic and the layouts, then runs the whole channel at typical with its logic acting and prints its calibration (`cal`) and its 16 states one a clock (`function`) |
 | `make test` | builds the logic and the layout from source, runs the tcltest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what it needs, prints the pending list and calls `make test`. Other targets: `make check` (the tcltest suite alone), `make layout` and `make layout-png` (the modulator's GDS and its picture `doc/vm-layout.png`), `make cal-ripple` (the calibration with the 10 MHz ripple at its peaks and at its zero crossings on the detector holds) and `make crossed` (each block's shortest bench at the crossed corners, outside CI).
+`.ci/run` installs what it needs, prints the pending list and calls `make test`. Other targets: `make check` (the tcltest suite alone), `make layout` and `make layout-png` (the GDS of the modulator and the DAC with their LVS netlists, and the pictures `doc/vm-layout.png` and `doc/dac-layout.png`), `make cal-ripple` (the calibration with the 10 MHz ripple at its peaks and at its zero crossings on the detector holds) and `make crossed` (each block's shortest bench at the crossed corners, outside CI).
 
 The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Magic and Netgen, tclsh 8.6 with tcllib and tcltest, and the IHP SG13G2 kit under `PDK_ROOT`, all present on the machine image; `.ci/run` installs Debian's `tcl`, `tcllib`, `make` and `patch` where they are missing.
 
@@ -109,7 +109,7 @@ The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Mag
 | `rtl/` | `ctrl.sv` (decoder and calibration loop) and the d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl benches, one a figure group |
 | `meas/` | Tcl measurement procedures; `tests/` their tcltest suite, `tests/cases/` its inputs, `tests/faults/` the planted faults |
-| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and picture a layout (`png.py`) |
+| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`) |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
-| `signoff/` | configurations (the channel and the drawn modulator), locked limits and the pending list |
+| `signoff/` | configurations (the channel, the drawn modulator and the drawn DAC), locked limits and the pending list |
 | `doc/` | design review table, block notes and a note on each design failure |

@@ -102,3 +102,7 @@ The filter's bias line does not move the phase (forcing it in sample 4 left the 
 | `xrva` and `xrvb` only | 1.8 mV | 1.405 to 1.412 V |
 
 The PTAT offset current that `xqvp` takes through the 13 kohm `xrva` is an npn13G2 copy of the single-unit `xq1`. With 10% area draws on each of the two, the copy's ratio moves by about 14%, and `xq1` also sets the core current through the delta-VBE ratio. Feeding the offset from pmos fingers on `pg`, as the switch gate rail is fed, would leave the core current's own spread, which `xq1` moves by about 5% (about 17 mV here, an estimate, not tried).
+
+## The split modulator in the channel
+
+The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) was drawn in `layout/vm.py` and passed its configuration (DRC, LVS, `gm_spread` 2.35, 3.09 and 1.92% at tt, slow_cold and fast_hot). On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). Two things kept it out of the cell. The extracted netlist that the channel's benches simulate merges the four Nx=1 units of each small device back into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the extracted channel draws one area per small device, as before. And in the clean-clone CI run on commit feeba2a, which had the split cell, `cal` at slow_cold ended at code 12 with 1.30 dB of imbalance, against 0.33 dB before. Its second strobe, with the Q reading 124 mV above the I reading (515 against 391 mV), was decided the wrong way. The comparator's input stage at 2.3 V is the suspect, since the `cmp` bench at the crossed corners already showed its offset growing at high input levels. The split returns once the comparator decides right over the whole range of readings.
