@@ -13,7 +13,7 @@ Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.
 
 ## Results
 
-The modulator (`vm`) is drawn (`layout/vm.py`) and every channel bench simulates its extracted netlist (Magic, capacitance only, through `signoff`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-20 on commit b436080 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. Figures in parentheses at other corners come from the run of the same benches with `signoff sim -j 6` on commit 7550270, whose cells differ only in the DAC's dump cascodes. The specification takes rms_phase, rms_gain and avg_gain on the extracted core; here only the modulator of that core is extracted and the DAC is still its schematic, so signoff reports these rows as met on the schematic, and they are not yet figures of the extracted core.
+The modulator (`vm`) is drawn (`layout/vm.py`) and every channel bench simulates its extracted netlist (Magic, capacitance only, through `signoff`). The DAC (`dac`) is drawn too (`layout/dac.py`) and passes its own configuration, but the channel's benches still simulate its schematic: its extracted netlist holds 292 devices against 72 and doubled the time of a `cal` run at tt (27.1 against 12.8 minutes, `doc/notes/dac-layout.md`), which would take CI close to its limit. Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-21 on commit ac28bf6 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. Figures in parentheses at other corners come from the run of the same benches with `signoff sim -j 6` on commit 7550270, whose cells differ only in the DAC's dump cascodes. The specification takes rms_phase, rms_gain and avg_gain on the extracted core; here the modulator of that core is extracted and the DAC is its schematic, so signoff reports these rows as met on the schematic, and they are not yet figures of the extracted core.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
@@ -39,14 +39,15 @@ The modulator (`vm`) is drawn (`layout/vm.py`) and every channel bench simulates
 | ip1db (stretch) | at least -8 dBm | -13.4 dBm, not met | tt | schematic, `vm` extracted, `compression` |
 | noise_figure (printed) | none | 15.3 dB | tt | schematic, `vm` extracted, `noise` (estimate from .noise) |
 | gm_spread of `vm` alone (project row) | at most 5% | 3.11% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
+| inl of `dac` alone (project row) | at most 0.5 step | 0.067 step (nominal 0.0002) | slow_cold sample 4 of 30 | extracted `dac`, `signoff run signoff/dac.toml` on commit 2430761 (SIGNOFF PASS: DRC, LVS, extraction, 30 samples at each corner) |
 
-Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (13.3 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed (both DACs lose the unit alike).
+Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (13.3 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed (both DACs lose the unit alike). In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
 
 Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. Design failures met on the way, with cause and fix, are notes under `doc/notes/`, the review findings and what covers each are in `doc/design_review.rst`, and the runs at the crossings of the specification's ranges are in `doc/crossed-corners.md`.
 
 ### Calibration readout
 
-`cal` prints each line of the readout budget (0.1 dB in all). In the `signoff sim` run on commit 7550270 (schematic, `vm` extracted), at tt the largest change of a held reading across a strobe is 0.30 mV, the I reading drifts by 0.67 mV over the search, and the 10 MHz ripple on the tracked detector output before the first hold is 0.56 mV (1.05 mV at slow_cold). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). The settling line is not met: each trim step overshoots the Q level for about 6 ns and the detector output then recovers over some 20 ns, so the `cal` bench reads 0.92 dB of movement in the last 5 ns before a Q hold at tt and 2.57 dB at slow_cold.
+`cal` prints each line of the readout budget (0.1 dB in all). In the `signoff sim` run on commit 7550270 (schematic, `vm` extracted), at tt the largest change of a held reading across a strobe is 0.30 mV, the I reading drifts by 0.67 mV over the search, and the 10 MHz ripple on the tracked detector output before the first hold is 0.56 mV (1.05 mV at slow_cold). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). The settling line is not met: each trim step overshoots the Q level for about 6 ns and the detector output then recovers over some 20 ns, so the `cal` bench reads 0.92 dB of movement in the last 5 ns before a Q hold at tt and 2.57 dB at slow_cold. The cause is the output common mode, which each trim step moves by about 90 mV and which the squarer's AC-coupled bases pass on. A lower base bias with the replica coupled to the output common mode brings it to 0.06 dB at tt, but costs 0.75 dB of output level and is not in the cell (`doc/notes/readout-settling.md`). The comparator's preamplifier kept the memory of an overdriven strobe for more than a clock, which lost the last decision of mismatch sample 5; smaller loads with a bleed current mend it in the `cmp` bench but have not been run over the samples, so they are not in the cell either (`imbalance_mismatch` in `signoff/pending`).
 
 `make cal-ripple` runs `cal` at tt with the 10 MHz ripple's phase at the I hold set to 0 and to 90 degrees (run of 2026-12-20 on commit d6b0e4d's cells, schematic with the extracted modulator):
 
@@ -65,6 +66,8 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 |---|---|---|---|
 | 2026-12-20, empty HOME, sharing the eight cores with up to five runs outside CI during its first 40 minutes | b436080 | 4070 s (68 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 | 2026-12-20, empty HOME | b6c4504 | 3391 s (57 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
+| 2026-12-21, empty HOME, sharing the eight cores with up to four runs outside CI | feeba2a | stopped after 2734 s (46 min) | no verdict: stopped by hand once `cal` at slow_cold had missed the met `imbalance` row (1.30 dB, with the split doublets) |
+| 2026-12-21, empty HOME | ac28bf6 | 3554 s (59 min) | SIGNOFF PASS for `dac`, SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 
 ## Sign-off
 
