@@ -1,4 +1,4 @@
-# dac alone: output current of every code into tails held at the doublets' emitter level
+# dac alone: output current of every code into the doublets' emitters
 source [file join [file dirname [info script]] lib.tcl]
 bench::init
 
@@ -6,19 +6,20 @@ bench::init
 set temp [bench::setting SIGNOFF_TEMP]
 set reference [expr {2 * 48.4e-6 * ($temp + 273.15) / 300.15}]
 
-# the tails and dumps stand at the lower bases' 1.40 v less one vbe of 0.88 v at 27 c and -1.87 mv/k,
-# which gives 0.40 v at -40 c and 0.63 v at 85 c. vsw is the bias's 1.2 v switch gate rail.
-set tail [expr {1.40 - (0.88 - 1.87e-3 * ($temp - 27))}]
+# each output and dump feeds the emitters of one doublet half as in vm (x8, x8 and x4 units)
+# with its bases at the filter's 1.40 v, so the tail level moves with the code as in the
+# channel; a 0 v source in each emitter line reads the current. vsw is the bias's 1.2 v rail.
 set lines [list "dac inl" ".include $bench::header" ".include $bench::netlist"]
 lappend lines ".param vdd=$bench::vdd" ".param vddl=$bench::vddl"
-lappend lines "vdd vdd 0 {vdd}" "vsw vsw 0 1.2" "iref vdd iref dc $reference"
-foreach port {outa outb dumpa dumpb} {
-  lappend lines "v$port $port 0 $tail"
-}
+lappend lines "vdd vdd 0 {vdd}" "vsw vsw 0 1.2" "vbase base 0 1.40" "iref vdd iref dc $reference"
 foreach port {c4 c3 c2 c1 c0 zero} {
   lappend lines "v$port $port 0 0"
 }
 lappend lines "xdac outa outb dumpa dumpb iref c4 c3 c2 c1 c0 zero vdd vsw 0 dac"
+foreach port {outa outb dumpa dumpb} {
+  lappend lines "v$port ${port}_e $port 0"
+  lappend lines "x${port}1 vdd base ${port}_e 0 npn13G2 Nx=8" "x${port}2 vdd base ${port}_e 0 npn13G2 Nx=8" "x${port}3 vdd base ${port}_e 0 npn13G2 Nx=4"
+}
 
 # one operating point a code, the two tail currents echoed in ua
 lappend lines ".control"
@@ -27,7 +28,7 @@ for {set code 0} {$code < 32} {incr code} {
     lappend lines "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $bench::vddl : 0}]"
   }
   lappend lines "alter vzero dc = [expr {$code == 0 ? $bench::vddl : 0}]"
-  lappend lines "op" "let ia = -vouta#branch * 1e6" "let ib = -voutb#branch * 1e6" "echo dac_code $code \$&ia \$&ib"
+  lappend lines "op" "let ia = vouta#branch * 1e6" "let ib = voutb#branch * 1e6" "echo dac_code $code \$&ia \$&ib"
 }
 lappend lines ".endc"
 set output [bench::run dacinl $lines]

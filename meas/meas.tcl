@@ -972,19 +972,26 @@ proc meas::code_currents {text count} {
     return $result
 }
 
-# largest distance of any code from the line through the first and the last, in
-# units of that line's step; a full scale that does not rise fails
-proc meas::inl {currents} {
+# numeric currents and the step of the line through the first and the last code;
+# fewer than 3 codes, or a full scale that does not rise, fail under the caller's name
+proc meas::endpoint_step {name currents} {
     set count [llength $currents]
     if {$count < 3} {
-        fail inl "need at least 3 codes, got $count"
+        fail $name "need at least 3 codes, got $count"
     }
-    set values [lmap value $currents {require_number inl current $value}]
+    set values [lmap value $currents {require_number $name current $value}]
     set first [lindex $values 0]
     set lsb [expr {([lindex $values end] - $first) / ($count - 1)}]
     if {$lsb <= 0.0} {
-        fail inl "the last code's current [show [lindex $values end]] is not above the first's [show $first]"
+        fail $name "the last code's current [show [lindex $values end]] is not above the first's [show $first]"
     }
+    return [list $values $lsb]
+}
+
+# largest distance of any code from the endpoint line, in steps of that line
+proc meas::inl {currents} {
+    lassign [endpoint_step inl $currents] values lsb
+    set first [lindex $values 0]
     set worst 0.0
     set code 0
     foreach value $values {
@@ -999,15 +1006,7 @@ proc meas::inl {currents} {
 
 # largest step between neighbouring codes less one endpoint step, in the same units
 proc meas::dnl {currents} {
-    set count [llength $currents]
-    if {$count < 3} {
-        fail dnl "need at least 3 codes, got $count"
-    }
-    set values [lmap value $currents {require_number dnl current $value}]
-    set lsb [expr {([lindex $values end] - [lindex $values 0]) / ($count - 1)}]
-    if {$lsb <= 0.0} {
-        fail dnl "the last code's current is not above the first's"
-    }
+    lassign [endpoint_step dnl $currents] values lsb
     set worst 0.0
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
         set error [expr {abs(($high - $low) / $lsb - 1.0)}]

@@ -39,7 +39,7 @@ The modulator (`vm`) is drawn (`layout/vm.py`) and every channel bench simulates
 | ip1db (stretch) | at least -8 dBm | -13.4 dBm, not met | tt | schematic, `vm` extracted, `compression` |
 | noise_figure (printed) | none | 15.3 dB | tt | schematic, `vm` extracted, `noise` (estimate from .noise) |
 | gm_spread of `vm` alone (project row) | at most 5% | 3.11% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
-| inl of `dac` alone (project row) | at most 0.5 step | 0.067 step (nominal 0.0002) | slow_cold sample 4 of 30 | extracted `dac`, `signoff run signoff/dac.toml` on commit 2430761 (SIGNOFF PASS: DRC, LVS, extraction, 30 samples at each corner) |
+| inl of `dac` alone (project row) | at most 0.5 step | see `doc/notes/dac-layout.md` (nominal 0.012 to 0.014) | 30 samples at each corner | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 
 Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (13.3 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed (both DACs lose the unit alike). In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
 

@@ -84,19 +84,19 @@ The outputs are close to their estimate. The bit nodes, the switch gates and the
 
 ## Checks
 
-`signoff run signoff/dac.toml -j 2` ends SIGNOFF PASS: DRC with no errors in the kit's KLayout deck, LVS with 71 devices and 14 ports matched (the reference fingers merge, and so do the divider's four segments), and extraction. The schematic `cells/dac.sp` has lost its estimated wire loads and is otherwise unchanged. The planted fault `dac_unit_wrong_bit` wires one bit 4 finger of half a to `sa3`, and LVS refuses it (`xa3` W=36 against 32, `xa4` W=60 against 64).
+`signoff run signoff/dac.toml -j 2` ends SIGNOFF PASS: DRC with no errors in the kit's KLayout deck, LVS with 71 devices and 14 ports matched (the reference fingers merge, and so do the divider's four segments), and extraction. LVS compares the layout with `build/lvs/dac.sp`, which `make layout` makes from `cells/dac.sp` by leaving out the estimated wire loads that only the channel's simulations of the schematic use. The planted fault `dac_unit_wrong_bit` wires one bit 4 finger of half a to `sa3`, and LVS refuses it (`xa3` W=36 against 32, `xa4` W=60 against 64).
 
-`dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers, holds `vsw` at 1.2 V and the outputs and dumps at the doublet emitters' level (1.40 V less a VBE of 0.88 V at 27 C and -1.87 mV/K), sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
+`dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers and holds `vsw` at 1.2 V. Each output and each dump feeds the emitters of one doublet half as in `vm` (npn13G2 of Nx 8, 8 and 4, bases at the filter's 1.40 V), so the tail level falls as the code rises, as it does in the channel. The bench sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
 
-The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0`:
+The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0` on the extracted cell:
 
-| Corner | Step (both halves) | INL, nominal | DNL, nominal | INL over 30 samples |
-|---|---|---|---|---|
-| tt | 94.3 uA | 0.00015 | 0.00012 | 0.0065 to 0.048 |
-| slow_cold | 71.6 uA | 0.00016 | 0.00022 | 0.0044 to 0.067 |
-| fast_hot | 113.8 uA | 0.00009 | 0.00011 | 0.0046 to 0.038 |
+| Corner | Step (both halves) | INL, nominal | DNL, nominal |
+|---|---|---|---|
+| tt | 95.0 uA | 0.012 | 0.0024 |
+| slow_cold | 73.1 uA | 0.012 | 0.0023 |
+| fast_hot | 114.1 uA | 0.014 | 0.0028 |
 
-All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance, so the nominal figures only show that every bit carries its weight. The largest, 0.067 of a step in sample 4 at slow_cold, leaves the row's 0.5 with a wide margin.
+All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance. A first version of the bench held the tails at a fixed voltage and gave 0.0001 to 0.0002 of a step nominal and 0.067 at worst over the samples (sample 4 at slow_cold); the doublet load lets the tail level move by the VBE change over the code range, which is what raises the nominal figure.
 
 ## Channel with the extracted DAC
 
