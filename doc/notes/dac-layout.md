@@ -68,7 +68,7 @@ The wires are sized for the Q path at trim code 15 (4.3 mA, 2.15 mA a half, 69 u
 
 ## Extraction
 
-Magic extracts 1870 fF of wiring capacitance in all. The table gives each net's total, couplings included:
+Magic extracts 1870 fF of wiring capacitance in all (`pex` of `signoff run signoff/dac.toml`, figure `dac.wiring_fF`). The table gives each net's total, couplings included:
 
 | Net | Estimate in the schematic | Extracted |
 |---|---|---|
@@ -88,7 +88,7 @@ The outputs are close to their estimate. The bit nodes, the switch gates and the
 
 `dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers and holds `vsw` at 1.2 V. Each output and each dump feeds the emitters of one doublet half as in `vm` (npn13G2 of Nx 8, 8 and 4, bases at the filter's 1.40 V), so the tail level falls as the code rises, as it does in the channel. The bench sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
 
-The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0` on the extracted cell:
+The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0` on the extracted cell, commit 8937480:
 
 | Corner | Step (both halves) | INL, nominal | DNL, nominal |
 |---|---|---|---|
@@ -100,7 +100,7 @@ All in units of one step. Without mismatch the output resistance of the units an
 
 ## Channel with the extracted DAC
 
-The figures below come from runs with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. That key is not in the configuration now. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
+The figures below come from `signoff sim` runs on the branch that drew the cell (its cells as in commit d1f0644, the modulator extracted) with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. That key is not in the configuration now. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
 
 | Figure | Corner | Schematic DAC | Extracted DAC |
 |---|---|---|---|
