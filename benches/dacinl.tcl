@@ -21,6 +21,10 @@ foreach port {outa outb dumpa dumpb} {
   lappend lines "x${port}1 vdd base ${port}_e 0 npn13G2 Nx=8" "x${port}2 vdd base ${port}_e 0 npn13G2 Nx=8" "x${port}3 vdd base ${port}_e 0 npn13G2 Nx=4"
 }
 
+# each code's operating point starts afresh, and near full scale at fast_hot one sample's
+# did not converge from zero; the emitters start near their level instead
+lappend lines ".nodeset v(outa_e)=0.6 v(outb_e)=0.6 v(dumpa_e)=0.6 v(dumpb_e)=0.6 v(outa)=0.6 v(outb)=0.6 v(dumpa)=0.6 v(dumpb)=0.6"
+
 # one operating point a code, the two tail currents echoed in ua
 lappend lines ".control"
 for {set code 0} {$code < 32} {incr code} {

@@ -39,7 +39,7 @@ The modulator (`vm`) is drawn (`layout/vm.py`) and every channel bench simulates
 | ip1db (stretch) | at least -8 dBm | -13.4 dBm, not met | tt | schematic, `vm` extracted, `compression` |
 | noise_figure (printed) | none | 15.3 dB | tt | schematic, `vm` extracted, `noise` (estimate from .noise) |
 | gm_spread of `vm` alone (project row) | at most 5% | 3.11% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
-| inl of `dac` alone (project row) | at most 0.5 step | see `doc/notes/dac-layout.md` (nominal 0.012 to 0.014) | 30 samples at each corner | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
+| inl of `dac` alone (project row) | at most 0.5 step | 0.077 step (nominal 0.012 to 0.014) | slow_cold sample 4 of 30 | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 
 Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (13.3 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed (both DACs lose the unit alike). In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
 
@@ -68,6 +68,7 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | 2026-12-20, empty HOME | b6c4504 | 3391 s (57 min) | SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 | 2026-12-21, empty HOME, sharing the eight cores with up to four runs outside CI | feeba2a | stopped after 2734 s (46 min) | no verdict: stopped by hand once `cal` at slow_cold had missed the met `imbalance` row (1.30 dB, with the split doublets) |
 | 2026-12-21, empty HOME | ac28bf6 | 3554 s (59 min) | SIGNOFF PASS for `dac`, SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
+| 2026-12-21, empty HOME | 8937480 | 285 s, then stopped by its own failure | SIGNOFF FAIL for `dac`: with the doublet load, one operating point of `dacinl` (fast_hot sample 1, code 29) did not converge; `.ci/run` exit 2 |
 
 ## Sign-off
 

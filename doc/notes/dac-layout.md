@@ -96,7 +96,7 @@ The row runs 30 fixed-seed mismatch samples at each corner on the extracted netl
 | slow_cold | 73.1 uA | 0.012 | 0.0023 |
 | fast_hot | 114.1 uA | 0.014 | 0.0028 |
 
-All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance. A first version of the bench held the tails at a fixed voltage and gave 0.0001 to 0.0002 of a step nominal and 0.067 at worst over the samples (sample 4 at slow_cold); the doublet load lets the tail level move by the VBE change over the code range, which is what raises the nominal figure.
+All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance. A first version of the bench held the tails at a fixed voltage and gave 0.0001 to 0.0002 of a step nominal and 0.067 at worst over the samples (sample 4 at slow_cold); the doublet load lets the tail level move by the VBE change over the code range, which is what raises the nominal figure. Over the 30 samples at each corner (`signoff sim signoff/dac.toml dacinl --samples 30`, commit of this paragraph) the INL lies between 0.016 and 0.077 of a step, worst in sample 4 at slow_cold, and at fast_hot between 0.017 and 0.051. Each code's operating point starts from zero, and at fast_hot one sample's did not converge at code 29 until the emitter and tail nodes were given a starting level (`.nodeset` at 0.6 V).
 
 ## Channel with the extracted DAC
 
