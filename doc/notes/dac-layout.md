@@ -1,6 +1,6 @@
 # DAC layout
 
-The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). Both instances in the channel use this cell.
+The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). The channel's benches still simulate the schematic of the DAC, because the extracted cell doubles the time of every transient (see Simulation cost).
 
 ![dac layout](../dac-layout.png)
 
@@ -68,7 +68,7 @@ The wires are sized for the Q path at trim code 15 (4.3 mA, 2.15 mA a half, 69 u
 
 ## Extraction
 
-Magic extracts 1870 fF of wiring capacitance in all. The table gives each net's total, couplings included:
+Magic extracts 1870 fF of wiring capacitance in all (`pex` of `signoff run signoff/dac.toml`, figure `dac.wiring_fF`). The table gives each net's total, couplings included:
 
 | Net | Estimate in the schematic | Extracted |
 |---|---|---|
@@ -84,23 +84,23 @@ The outputs are close to their estimate. The bit nodes, the switch gates and the
 
 ## Checks
 
-`signoff run signoff/dac.toml -j 2` ends SIGNOFF PASS: DRC with no errors in the kit's KLayout deck, LVS with 71 devices and 14 ports matched (the reference fingers merge, and so do the divider's four segments), and extraction. The schematic `cells/dac.sp` has lost its estimated wire loads and is otherwise unchanged. The planted fault `dac_unit_wrong_bit` wires one bit 4 finger of half a to `sa3`, and LVS refuses it (`xa3` W=36 against 32, `xa4` W=60 against 64).
+`signoff run signoff/dac.toml -j 2` ends SIGNOFF PASS: DRC with no errors in the kit's KLayout deck, LVS with 71 devices and 14 ports matched (the reference fingers merge, and so do the divider's four segments), and extraction. LVS compares the layout with `build/lvs/dac.sp`, which `make layout` makes from `cells/dac.sp` by leaving out the estimated wire loads that only the channel's simulations of the schematic use. The planted fault `dac_unit_wrong_bit` wires one bit 4 finger of half a to `sa3`, and LVS refuses it (`xa3` W=36 against 32, `xa4` W=60 against 64).
 
-`dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers, holds `vsw` at 1.2 V and the outputs and dumps at the doublet emitters' level (1.40 V less a VBE of 0.88 V at 27 C and -1.87 mV/K), sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
+`dacinl` feeds two PTAT units (96.8 uA at 27 C) into the reference fingers and holds `vsw` at 1.2 V. Each output and each dump feeds the emitters of one doublet half as in `vm` (npn13G2 of Nx 8, 8 and 4, bases at the filter's 1.40 V), so the tail level falls as the code rises, as it does in the channel. The bench sets each code in turn and takes the two tail currents. INL is measured against the line through codes 0 and 31.
 
-The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0`:
+The row runs 30 fixed-seed mismatch samples at each corner on the extracted netlist (`signoff run`). The nominal figures come from `signoff sim signoff/dac.toml dacinl --samples 0` on the extracted cell, commit 8937480:
 
-| Corner | Step (both halves) | INL, nominal | DNL, nominal | INL over 30 samples |
-|---|---|---|---|---|
-| tt | 94.3 uA | 0.00015 | 0.00012 | 0.0065 to 0.048 |
-| slow_cold | 71.6 uA | 0.00016 | 0.00022 | 0.0044 to 0.067 |
-| fast_hot | 113.8 uA | 0.00009 | 0.00011 | 0.0046 to 0.038 |
+| Corner | Step (both halves) | INL, nominal | DNL, nominal |
+|---|---|---|---|
+| tt | 95.0 uA | 0.012 | 0.0024 |
+| slow_cold | 73.1 uA | 0.012 | 0.0023 |
+| fast_hot | 114.1 uA | 0.014 | 0.0028 |
 
-All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance, so the nominal figures only show that every bit carries its weight. The largest, 0.067 of a step in sample 4 at slow_cold, leaves the row's 0.5 with a wide margin.
+All in units of one step. Without mismatch the output resistance of the units and switches is all that bends the line, because extraction adds no wire resistance. A first version of the bench held the tails at a fixed voltage and gave 0.0001 to 0.0002 of a step nominal and 0.067 at worst over the samples (sample 4 at slow_cold); the doublet load lets the tail level move by the VBE change over the code range, which is what raises the nominal figure. Over the 30 samples at each corner (`signoff sim signoff/dac.toml dacinl --samples 30`, commit of this paragraph) the INL lies between 0.016 and 0.077 of a step, worst in sample 4 at slow_cold, and at fast_hot between 0.017 and 0.051. Each code's operating point starts from zero, and at fast_hot one sample's did not converge at code 29 until the emitter and tail nodes were given a starting level (`.nodeset` at 0.6 V).
 
 ## Channel with the extracted DAC
 
-With the `layout` key in `signoff/mekvane.toml` both DAC instances of the channel benches are the extracted cell. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
+The figures below come from `signoff sim` runs on the branch that drew the cell (its cells as in commit d1f0644, the modulator extracted) with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. That key is not in the configuration now. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
 
 | Figure | Corner | Schematic DAC | Extracted DAC |
 |---|---|---|---|
@@ -134,6 +134,8 @@ The extracted run did not finish inside the bench's 30 minutes, so signoff print
 ## Simulation cost
 
 The extracted netlist holds 292 devices where the schematic holds 72. Magic extracts each finger as a device of its own, the 36 dummies stay in the netlist with all terminals on `vss`, and the divider is five resistors. Together with 543 coupling capacitors, this doubled the time of every transient point of the channel: the first transient of `trimstep` took 7.0 minutes against 3.2 minutes on the schematic DAC in a run beside it, over the same 15,541 points. The long benches (`cal`, `function`) can be expected to take about twice as long.
+
+`cal` at tt was then run twice side by side on commit 242854f (`signoff sim ... cal --corner tt --samples 0 -j 1`, one thread each, with two more runs on the machine): 27.1 minutes with the extracted DAC against 12.8 minutes with the schematic. A clean-clone CI run took 57 minutes with the schematic DAC, most of it `cal` and then `function` in turn, so with the extracted DAC it would come close to 110 minutes, against a target of 100 and a hard limit of 120. The channel therefore keeps the schematic DAC with its estimated wire loads, and `signoff/dac.toml` compares the layout with the schematic less those loads (`build/lvs/dac.sp`, made by `make layout`). The extraction shows the estimates to be low: the switch gates `b*` and `n*` carry 90 to 116 fF against 3 to 8 fF in the schematic, and the unit nodes `sa*` and `sb*` 45 to 132 fF against 3 to 18 fF. A floorplan with shorter tracks and fewer, wider switch fingers would cut both the capacitance and the device count.
 
 ## Failures met
 
