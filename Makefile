@@ -17,6 +17,9 @@ LAYOUT_PNG = $(LAYOUT_CELLS:%=doc/%-layout.png)
 # channel's simulations of the schematic use
 LVS_NETLISTS = $(LAYOUT_CELLS:%=build/lvs/%.sp)
 
+# the dac's extraction with its parallel fingers folded, which the channel simulates
+PEX_NETLISTS = build/pex/dac.spice
+
 .PHONY: all rtl layout layout-png sim check signoff test cal-ripple crossed clean
 
 all: rtl
@@ -27,11 +30,16 @@ build/rtl/ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s ctrl_cosim -o $@ $(RTL_SOURCES)
 
-layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS) $(PEX_NETLISTS)
 
 build/lvs/%.sp: cells/%.sp
 	mkdir -p $(dir $@)
 	grep -v '^cw_' $< > $@
+
+build/pex/%.spice: build/gds/%.gds build/lvs/%.sp layout/merge.tcl
+	mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
