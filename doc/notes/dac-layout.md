@@ -1,6 +1,6 @@
 # DAC layout
 
-The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). The channel's benches still simulate the schematic of the DAC, because the extracted cell doubles the time of every transient (see Simulation cost).
+The current DAC `dac` is drawn by `layout/dac.py` from the kit's SG13_dev cells (nmos, pmos, nmosHV, rppd, cmim), placed one at a time, with its own wires. `make layout` writes `build/gds/dac.gds` and `make layout-png` draws `doc/dac-layout.png`. `signoff/dac.toml` checks the cell (DRC, LVS, extraction) and holds its one row, the largest integral nonlinearity over the 32 codes within half a unit (`dacinl`). The channel's benches simulate the extracted cell with its parallel fingers folded back into one device each (see Simulation cost).
 
 ![dac layout](../dac-layout.png)
 
@@ -100,7 +100,7 @@ All in units of one step. Without mismatch the output resistance of the units an
 
 ## Channel with the extracted DAC
 
-The figures below come from `signoff sim` runs on the branch that drew the cell (its cells as in commit d1f0644, the modulator extracted) with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. That key is not in the configuration now. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
+The figures below come from `signoff sim` runs on the branch that drew the cell (its cells as in commit d1f0644, the modulator extracted) with a `layout` key for `dac` in `signoff/mekvane.toml`, which made both DAC instances of the channel benches the extracted cell. The channel now simulates the folded netlist described under Simulation cost. `states` (`signoff sim`, `--samples 0`), the modulator extracted in both columns:
 
 | Figure | Corner | Schematic DAC | Extracted DAC |
 |---|---|---|---|
@@ -136,6 +136,10 @@ The extracted run did not finish inside the bench's 30 minutes, so signoff print
 The extracted netlist holds 292 devices where the schematic holds 72. Magic extracts each finger as a device of its own, the 36 dummies stay in the netlist with all terminals on `vss`, and the divider is five resistors. Together with 543 coupling capacitors, this doubled the time of every transient point of the channel: the first transient of `trimstep` took 7.0 minutes against 3.2 minutes on the schematic DAC in a run beside it, over the same 15,541 points. The long benches (`cal`, `function`) can be expected to take about twice as long.
 
 `cal` at tt was then run twice side by side on commit 242854f (`signoff sim ... cal --corner tt --samples 0 -j 1`, one thread each, with two more runs on the machine): 27.1 minutes with the extracted DAC against 12.8 minutes with the schematic. A clean-clone CI run took 57 minutes with the schematic DAC, most of it `cal` and then `function` in turn, so with the extracted DAC it would come close to 110 minutes, against a target of 100 and a hard limit of 120. The channel therefore keeps the schematic DAC with its estimated wire loads, and `signoff/dac.toml` compares the layout with the schematic less those loads (`build/lvs/dac.sp`, made by `make layout`). The extraction shows the estimates to be low: the switch gates `b*` and `n*` carry 90 to 116 fF against 3 to 8 fF in the schematic, and the unit nodes `sa*` and `sb*` 45 to 132 fF against 3 to 18 fF. A floorplan with shorter tracks and fewer, wider switch fingers would cut both the capacitance and the device count.
+
+The channel therefore kept the schematic DAC for a while. It now simulates the extraction with its parallel fingers folded: `layout/merge.tcl` reads Magic's netlist (`signoff extract signoff/dac.toml dac`) and writes `build/pex/dac.spice`, which `signoff/mekvane.toml` names as the cell's `extracted` netlist, so signoff still compares it with the schematic and with Magic's capacitance. Fingers with the same four nets (drain and source either way round), model and size become one device with `m` set to their count and the mean of their junction areas, which the kit's PSP model scales back exactly, and whose mismatch the kit divides by the square root of `m` as it does for separate fingers. Fingers whose four terminals all sit on one net are the shorted dummies, which carry nothing, and are dropped. Every capacitance is written unchanged. The netlist falls from 292 to 74 devices (182 fingers merged, 36 dummies dropped).
+
+`cal` at tt with the folded DAC took 13.9 minutes (`signoff sim ... cal --corner tt --samples 0` on commit 19f4887, one thread, on a loaded machine), against 12.8 minutes with the schematic, and ended at code 7 with 0.097 dB of imbalance (0.059 dB with the schematic DAC). `states` at tt gave 2.66 deg, 0.494 dB and +1.01 dB of rms phase, rms gain and average gain against 2.80 deg, 0.508 dB and +0.93 dB with the schematic DAC (commits 19f4887 and f84dfd4, `signoff sim ... states --corner tt --samples 0`, run one after the other).
 
 ## Failures met
 
