@@ -6,20 +6,31 @@ xqref vb vb vss vss npn13G2 Nx=4                                                
 xcvb vb vss cap_cmim w=20u l=20u                                                                   $ 0.6 pf, holds vb against the rectified base current
 xcib ib_det vss cap_cmim w=20u l=20u                                                               $ 0.6 pf, cascode bases
 
-* squarer, ac coupled from the channel output
+* squarer, ac coupled from the channel output. A trim step moves the output
+* common mode by about 90 mv within a few ns, and each mv at the bases moves x by
+* tens of mv, so the bases sit on followers instead of a 10 kohm bias.
 xccp inp bp cap_cmim w=9u l=9u                                                                     $ 120 ff, 84% of the swing reaches the base, 18 ff on the output
 xccn inn bn cap_cmim w=9u l=9u                                                                     $ 120 ff, 84% of the swing reaches the base, 18 ff on the output
-xrbp vb bp vss rppd w=0.5u l=19.2u                                                                 $ 10 kohm, well above the base impedance at 9.5 ghz
-xrbn vb bn vss rppd w=0.5u l=19.2u                                                                 $ 10 kohm, well above the base impedance at 9.5 ghz
+xfp vc gp bp vss npn13G2 Nx=1                                                                      $ base follower, about 260 ohm of common-mode impedance below 100 mhz
+xfn vc gn bn vss npn13G2 Nx=1                                                                      $ as xfp
+xrgp vf gp vss rppd w=0.5u l=38.4u                                                                 $ 20 kohm, the follower's impedance rises towards it above 100 mhz
+xrgn vf gn vss rppd w=0.5u l=38.4u                                                                 $ as xrgp
+xcfp gp bp cap_cmim w=12u l=12u                                                                    $ 216 ff across the follower, whose own ft would make it 260 ohm at 9.5 ghz too
+xcfn gn bn cap_cmim w=12u l=12u                                                                    $ as xcfp
+xsp bp vs vss vss npn13G2 Nx=1                                                                     $ 100 ua follower sink, about 2 ff on the base
+xsn bn vs vss vss npn13G2 Nx=1                                                                     $ as xsp
 xq1 sq bp vss vss npn13G2 Nx=4                                                                     $ 100 ua over four units keeps re times ic small at the peaks
 xq2 sq bn vss vss npn13G2 Nx=4                                                                     $ 100 ua over four units keeps re times ic small at the peaks
 xqc pg ib_det sq vss npn13G2 Nx=2                                                                  $ cascode, keeps the squarer vce off the supply
 cw_bp bp vss 2f
 cw_bn bn vss 2f
+cw_gp gp vss 2f
+cw_gn gn vss 2f
 cw_sq sq vss 3f
 
 * no-signal replica
-xrbr vb br vss rppd w=0.5u l=19.2u                                                                 $ same bias path as the squarer bases
+xrmp bp br vss rppd w=0.5u l=19.2u                                                                 $ 10 kohm, the replica base sits at the squarer bases' common mode
+xrmn bn br vss rppd w=0.5u l=19.2u                                                                 $ as xrmp
 xqr rc br vss vss npn13G2 Nx=4                                                                     $ one squarer device, 100 ua
 xqrc pr ib_det rc vss npn13G2 Nx=1                                                                 $ cascode, same squarer vce
 cw_rc rc vss 2f
@@ -35,20 +46,24 @@ xn2 x nr vss vss sg13_hv_nmos w=70u l=1u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75
 cw_pg pg vss 5f
 cw_pr pr vss 3f
 cw_nr nr vss 3f
+xp5 nq pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                 $ 100 ua from the quiet line
+xn3 nq nq vss vss sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                 $ same density as n1, so xtk keeps its 300 ua
+cw_nq nq vss 3f
 
 * output
 xrl x vss vss rppd w=1u l=34.6u                                                                    $ 9 kohm, about 0.4 v of reading at 80 mv and 85 c
 xclamp x vb vss x sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u              $ off in use, holds x near 1.4 v at a -8 dbm tone
 cw_x x vss 5f
 
-* readout bias, gate lines mirrored from the replica's quiet sink
-xnb pbias nr vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u              $ 25 ua, half of n1
-xpb pbias pbias vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u           $ 2.5 ua a micron at l = 1 um
+* readout bias. Its gate lines hang on nq, not on nr, because x kicks nr through
+* xn2 and the replica now follows the squarer bases.
+xnb pbias nq vss vss sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u              $ 100 ua, so pbias returns within a few ns after ts kicks it
+xpb pbias pbias vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u           $ 2.5 ua a micron at l = 1 um
 xcpb vdd pbias cap_cmim w=15u l=15u                                                                $ 0.34 pf
 xnp nbias pbias vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u           $ 25 ua
 xnd nbias nbias vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u           $ comparator preamplifier tail reference
 xcnb nbias vss cap_cmim w=15u l=15u                                                                $ 0.34 pf
-xnf pfol nr vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u               $ 25 ua
+xnf pfol nq vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u               $ 25 ua
 xpf pfol pfol vdd vdd sg13_hv_pmos w=30u l=4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u             $ long, for the matched buffer sources
 xcpf vdd pfol cap_cmim w=15u l=15u                                                                 $ 0.34 pf, keeps buffer kicks off the gate line
 cw_pbias pbias vss 5f
@@ -59,7 +74,7 @@ cw_pfol pfol vss 5f
 xts ts pbias vdd vdd sg13_hv_pmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u          $ 600 ua, half to the follower and half to the diode
 xtp vss x ts ts sg13_hv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u             $ follower in its own well, gain near 1 and no load on the reading resistor
 xtd tr tr ts ts sg13_hv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u             $ same device at the same current drops ts back to x
-xtk tr nr vss vss sg13_hv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u             $ 300 ua, tr must charge a hold and its buffer gate in a few ns
+xtk tr nq vss vss sg13_hv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u             $ 300 ua, tr must charge a hold and its buffer gate in a few ns
 cw_ts ts vss 5f
 cw_tr tr vss 5f
 xctr tr vss cap_cmim w=18u l=18u                                                                   $ 0.5 pf, so each switch sees the same load on tr when it opens
@@ -101,4 +116,31 @@ xf_q vss hq rd_q rd_q sg13_lv_pmos w=80u l=1.5u ng=16 as=16.7p ad=15.2p ps=96.68
 xfs_q rd_q pfol vdd vdd sg13_hv_pmos w=96u l=4u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u      $ as xfs_i
 cw_hq hq vss 3f
 cw_rd_q rd_q vss 10f
+
+* quiet current line, a copy of the reference diode's 100 ua
+xqm qm vb vss vss npn13G2 Nx=4                                                                     $ same density as xqref
+xqmc pq ib_det qm vss npn13G2 Nx=1                                                                 $ cascode, keeps xqm under 1.5 v at 2.7 v
+xpq pq pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                 $ 2.5 ua a micron, low overdrive for vf at -40 c
+cw_qm qm vss 2f
+cw_pq pq vss 3f
+
+* follower base line, one follower and one squarer-density diode at 100 ua
+xpvf vf pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                $ 100 ua, about 0.3 v left at 2.3 v and -40 c
+xqd1 vf gd e1 vss npn13G2 Nx=1                                                                     $ matches the followers, base resistor included
+xrgd vf gd vss rppd w=0.5u l=38.4u                                                                 $ as xrgp
+xqd2a e1 e1 vss vss npn13G2 Nx=4                                                                   $ with xqd2b, 10 mv below a follower's own level
+xqd2b e1 e1 vss vss npn13G2 Nx=1                                                                   $ area 5 puts the squarer current near the 10 kohm bias it replaces
+xcvf vf vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
+cw_vf vf vss 3f
+cw_e1 e1 vss 2f
+cw_gd gd vss 2f
+
+* follower sinks and collectors
+xpvs vs pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                $ 100 ua
+xqsd vs vs vss vss npn13G2 Nx=1                                                                    $ sink reference
+xcvs vs vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
+xrvc vdd vc vss rppd w=1u l=12.7u                                                                  $ 3.3 kohm, follower vce 0.8 to 1.2 v and under 1.5 v at 2.7 v
+xcvc vc vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
+cw_vs vs vss 2f
+cw_vc vc vss 3f
 .ends det
