@@ -128,8 +128,7 @@ cw_pq pq vss 3f
 xpvf vf pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                $ 100 ua, about 0.3 v left at 2.3 v and -40 c
 xqd1 vf gd e1 vss npn13G2 Nx=1                                                                     $ matches the followers, base resistor included
 xrgd vf gd vss rppd w=0.5u l=38.4u                                                                 $ as xrgp
-xqd2a e1 e1 vss vss npn13G2 Nx=4                                                                   $ with xqd2b, 10 mv below a follower's own level
-xqd2b e1 e1 vss vss npn13G2 Nx=1                                                                   $ area 5 puts the squarer current near the 10 kohm bias it replaces
+xqd2 e1 e1 vss vss npn13G2 Nx=4                                                                    $ squarer density, so each squarer device carries about the 100 ua of the reference
 xcvf vf vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
 cw_vf vf vss 3f
 cw_e1 e1 vss 2f
