@@ -4,9 +4,58 @@
 
 In `cal` the tracked detector output `tr` still moved by 0.92 dB (tt), 2.57 dB (slow_cold) and 0.58 dB (fast_hot) over the 5 ns before a Q hold, against 0.03 dB in the readout budget. Over the five mismatch samples at tt the last decision of sample 5, at code 9, went the wrong way on a 2 mV difference between the held readings, and the imbalance after trim was 0.689 dB.
 
-The detector change marked kept below was made and run on a branch of its own and is not in `cells/det.sp`. It loads the channel output and costs 0.75 dB of level at every state, which moves the average gain towards its limit and the detector reading towards its 300 mV, and it was not run at slow_cold or fast_hot. It also did not mend the sample that failed, whose decision was lost in the comparator.
+The earlier detector change marked kept in the table of earlier attempts was made and run on a branch of its own and is not in `cells/det.sp`. It loads the channel output and costs 0.75 dB of level at every state, which moves the average gain towards its limit and the detector reading towards its 300 mV, and it was not run at slow_cold or fast_hot. It also did not mend the sample that failed, whose decision was lost in the comparator.
 
-## Design run
+## Cause
+
+Each trim step changes the Q DAC's current in the modulator loads, so the common mode of `rfout` moves by about 90 mV within 4 ns and then creeps for another 10 ns. With the squarer bases held by 10 kohm, the common-mode current through the 120 fF coupling capacitors left a few millivolts on the bases, and the squarer turns every millivolt of common mode at its bases into 70 to 90 mV at `x` (its current of 200 to 250 uA over VT, times the 9 kohm reading resistor). Even the last 0.1 mV of that tail, 20 ns after the step, kept `x` moving. The track buffer added its own tail, because its current source and sink hung on `nr`, which `x` kicks through `xn2`.
+
+## Fix
+
+The squarer bases sit on `npn13G2` emitter followers (`xfp`, `xfn`, 100 uA each) instead of the 10 kohm resistors, so their common-mode impedance below 100 MHz is about 1/gm, 260 ohm. A follower alone would be just as low at 9.5 GHz and load the output, so each has 20 kohm in its base (`xrgp`, `xrgn`) and 216 fF from base to emitter (`xcfp`, `xcfn`). That sets its transit frequency near 3 GHz, above which the base sees the 20 kohm through the capacitor. The follower base line `vf` comes from a matching follower (`xqd1`) on a diode at the squarer's density (`xqd2`), so each squarer device carries about the reference's 100 uA, as under the 10 kohm bias. The followers' collectors hang on `vc`, 3.3 kohm below `vdd`, which keeps their VCE between 0.8 and 1.2 V.
+
+The replica's base sits at the midpoint of two 10 kohm resistors from the squarer bases (`xrmp`, `xrmn`). Its DC level then follows the followers and not `vb`, so the offsets of the followers against their reference move the squarer's current, and with it the reading's scale, but not the rest level of `x`.
+
+The track buffer's sink (`xtk`), the readout bias sink (`xnb`) and the hold-buffer bias sink (`xnf`) hang on a line of their own, `nq`, fed from a copy of the reference diode's current (`xqm`, `xqmc`, `xpq`), which no signal reaches. The replica line `pr` is no longer quiet, because the replica now takes the bases' common mode. The `pbias` diode and its sink run at 100 uA instead of 25 uA, so `pbias` returns within a few nanoseconds after `ts` kicks it.
+
+The ports are unchanged. The cell draws about 0.7 mA more from `vdd` (followers, their base line, the quiet line and the faster `pbias`).
+
+## Design runs of the fix
+
+The channel run follows the design run of the earlier attempts (below), shortened to state 4 from the start at trim 8 with `hold_i` high, and Q holds at 25, 75, 125 and 175 ns after trial codes 8, 4, 6 and 7 set at 0, 50, 100 and 150 ns. The first hold follows the tone's start and is not a trim step. The replay runs the `det` cell alone (with `cmp` on its outputs) and drives `inp` and `inn` with the voltages of `rfout_p` and `rfout_n` recorded in the channel run of the old cell, so a change inside the detector can be judged in a tenth of the time. With the old cell the replay gives the channel run's figures within 0.005 dB. A replay does not see a change of the load on the output, so the output level comes from channel runs (tone amplitude between `rfout_p` and `rfout_n` over 30 to 40 ns, state 4, code 8).
+
+Attribution at tt (settling figures before the holds after codes 4, 6 and 7, in dB):
+
+| Run | `tr` | `x` |
+|---|---|---|
+| channel run, old cell | 0.751, 0.914, 0.438 | 0.398, 0.423, 0.208 |
+| replay, old cell | 0.756, 0.913, 0.437 | 0.401, 0.423, 0.208 |
+| replay, old cell, output common mode held at its start value | 0.023, 0.056, 0.028 | 0.012, 0.025, 0.013 |
+
+The common mode accounts for all but a few hundredths of a decibel, and of the rest about half lies in `x` and half in the track buffer.
+
+| Change (replay at tt unless named) | `tr` settling, dB | Reading at code 8 | Result |
+|---|---|---|---|
+| quiet line `nq` for `xtk`, `xnb` and `xnf`, `pbias` at 100 uA | 1.593, 0.544, 0.248 | 457 mV | `x` is faster with `xtk` off `nr` and swings further at the first step |
+| the same with the output common mode held | 0.024, 0.001, 0.001 | | the track buffer no longer adds a tail |
+| followers with ideal current sources, replica on a follower of its own | 0.030, 0.003, 0.000 | 690 mV | works, but each `npn13G2` instance carries 10% of area mismatch, so a replica follower of its own would move the rest level of `x` by over 100 mV per sigma |
+| followers, replica on the midpoint, `nq` fed from the replica line | 0.050, 0.008, 0.004 | 528 mV | the replica now sees the bases' common mode and moves `nq` and `pbias` |
+| the same with `nq` from an ideal quiet source | 0.023, 0.003, 0.002 | 604 mV | |
+| the same without the 0.34 pF on `pbias` | 0.022, 0.003, 0.001 | | no gain, the capacitor stays |
+| the same with the track source at 120u/0.5u | 0.017, 0.003, 0.002 | | little gain, not kept |
+| real current sources, follower reference diode of area 6 | 0.018, 0.000, 0.000 | 375 mV | bases 5.6 mV below the old level, channel run: output level 78.18 mV against 82.30 mV (-0.45 dB) |
+| area 5 | 0.017, 0.000, 0.000 | 438 mV | |
+| 37 fF from base to emitter of each follower | 0.016, 0.000, 0.000 | 379 mV | channel run: 81.11 mV (-0.13 dB) |
+| 96 fF | 0.012, 0.001, 0.001 | 374 mV | channel run: 81.47 mV (-0.09 dB) |
+| 96 fF, 40 kohm in the follower bases | | | channel run: 81.34 mV, no gain |
+| 216 fF | 0.003, 0.002, 0.001 | 371 mV | channel run: 81.62 mV (-0.07 dB) |
+| 216 fF, reference diode of area 4 | 0.001, 0.003, 0.001 | 448 mV | kept |
+
+Without the capacitor the follower, whose transit frequency at 100 uA lies far above 9.5 GHz, loads each base with about 1/gm at 9.5 GHz through its base node's own capacitance, and the output loses 0.45 dB. The capacitor lowers the follower's transit frequency, so the output sees the 20 kohm instead. With the reference diode of area 5 the readings fell by about a fifth against the old cell, because the base network takes some of the swing. Area 4 raises the squarer's current by a quarter and brings them back to within 3% (448 against 456 mV in the replay at tt). The rest level of `x` rises with it.
+
+At slow_cold the channel run with 216 fF and area 5 gave 0.042, 0.002 and 0.002 dB (`tr`) and 298 mV at code 8. Replays on the outputs of that run gave 0.932, 1.595 and 0.727 dB and 365 mV for the old cell, and 0.027, 0.003 and 0.002 dB and 354 mV for the kept cell.
+
+## Design run of the earlier attempts
 
 The figures below come from a scratch design run around `channel_core` (schematic cells, the extracted modulator, one ngspice thread, trap with 10 ps steps and reltol 3e-3 as in `cal`). Its control lines come from sources through the kit buffers and follow the loop's sequence: state 0 at trim 8, the I hold at 80 ns, state 4 with `trim_half` low at 105 ns, then Q holds of one clock with the strobe in their second half, and trial codes 8, 4, 6 and 7 (the path of the typical `cal` run). The settling figure is the one that `cal` prints, the move of `tr` over the 5 ns before each Q hold in dB of the reading above its rest level.
 
@@ -22,7 +71,7 @@ The figures below come from a scratch design run around `channel_core` (schemati
 
 The settling figure before each Q hold of the first cell was 0.005, 0.78, 0.90 and 0.45 dB, so the three trim steps dominate and the switch to state 4 (two clocks before its hold) does not.
 
-## Attempts
+## Earlier attempts
 
 Each line is one change to the detector, run in the design run above at tt unless named otherwise. The settling figures are those before the Q holds at codes 8, 4, 6 and 7. The output level is the tone's amplitude between `rfout_p` and `rfout_n` in state 4 at code 8, and the I reading is `tr` above its rest level at the I hold.
 

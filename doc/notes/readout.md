@@ -10,7 +10,7 @@ A hold that is small against the comparator's input capacitance keeps only part 
 
 ## Design
 
-The detector output `x` is read through a track buffer that both holds share, so its offset is the same for the I and the Q reading and drops out of the comparison. The buffer is a PMOS source follower (gate on `x`) followed by a PMOS diode of the same size at the same current, which drops the level back to that of `x` with a gain of 0.96 to 0.97. Every PMOS of the readout sits in its own well (tied to its source) or in a well on `vdd`.
+The squarer's bases sit on emitter followers with 20 kohm in their bases and 216 fF across each, which hold them against the output common mode below about 100 MHz and look like 20 kohm at 9.5 GHz, and the replica's base sits at their midpoint (see the note "Readout settling after a trim step"). The detector output `x` is read through a track buffer that both holds share, so its offset is the same for the I and the Q reading and drops out of the comparison. The buffer is a PMOS source follower (gate on `x`) followed by a PMOS diode of the same size at the same current, which drops the level back to that of `x` with a gain of 0.96 to 0.97. Every PMOS of the readout sits in its own well (tied to its source) or in a well on `vdd`. The buffer's current source and sink, the readout bias and the hold buffers' source line take their gate lines from `nq`, a copy of the reference diode's current that no signal reaches.
 
 Each hold is 1 pF of cap_cmim behind an `sg13_hv_nmos` switch. The switch gate swings between `vss` and `vdd` from a latch and an inverter on `vdd`, and `hold_i` and `hold_q` only pull the latch down, so `vddl` reaches no node of the signal path. The inverter's pull-down is weak on purpose: the gate falls in about 2 ns, so most of the channel charge returns to `tr`, whose 0.5 pF and low impedance make the pedestal (about 10 mV) the same on both holds within 0.3 mV.
 
