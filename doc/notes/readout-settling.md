@@ -89,11 +89,36 @@ Each line is one change to the detector, run in the design run above at tt unles
 
 The replica takes the same common-mode step as each squarer device, so the subtracted rest current follows it and only the reading itself is scaled by the base step. The two 60 fF capacitors load each output with about 60 fF, and with the lower base bias they cost 0.75 dB of output level at tt against the first cell. Every state loses the same, so the imbalance and the rms errors do not move, but the average gain and the detector reading do.
 
+## Calibration with the fix
+
+`cal` on commit a2e0f4b (`signoff sim ... cal --corner C --samples 0`, schematic with the extracted modulator):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `trim_code` | 7 | 8 | 5 |
+| `settle_db` | 0.022 | 0.053 | 0.011 |
+| `imbalance_db` | 0.059 | 0.329 | 0.206 |
+| `untrimmed_imbalance_db` | 0.354 | 0.329 | 1.084 |
+| `min_reading_mv` | 416.6 | 373.4 | 427.4 |
+| `kick_mv` | 0.24 | 0.18 | 0.36 |
+| `hold_drift_mv` | 0.08 | 0.004 | 0.13 |
+| `ripple_mv` | 0.22 | 0.50 | 0.009 |
+
+The settling figure before each Q hold, from the same runs:
+
+| Corner | Trial codes | Settling, dB |
+|---|---|---|
+| tt | 8, 4, 6, 7 | 0.002, 0.022, 0.008, 0.003 |
+| slow_cold | 8, 12, 10, 9 | 0.001, 0.053, 0.018, 0.011 |
+| fast_hot | 8, 4, 6, 5 | 0.006, 0.009, 0.005, 0.012 |
+
+Before the fix the largest figures were 0.92 dB (tt), 2.57 dB (slow_cold) and 0.58 dB (fast_hot). In every run the trim code agrees with the sign of every held difference.
+
 ## What is left
 
-With the common-mode kick removed, the settling figure is set by the track buffer. A change of `x` moves `nr` through the drain-gate capacitance of `xn2` and `xtk`, `nr` moves the `pbias` sink, and `pbias` (a 10u/1u diode at 25 uA with about 1.6 pF on it) returns with about 12 ns. At the step from code 4 to 6 the track source's current was still 4.7 uA below its rest value 24 ns after the step (current probes in a copy of the cell), which holds `tr` about 1.6 mV away from `x`. A cascode on the track source, or a `pbias` line that does not hang on `nr`, would remove it. Neither is made.
+The settling line is met at tt and fast_hot but not at slow_cold, where the first trial step (code 8 to 12, up by 1.6 dB) leaves 0.053 dB. There `tr` rises by about 180 mV within 10 ns, overshoots its final level by about 3 mV at 258 ns and is still falling 0.6 mV a nanosecond at the hold (263.8 ns). The design runs at slow_cold only stepped down (8 to 4), where the replay gave 0.027 dB, so whether the overshoot lies in the RF level (`trimstep` reads 0.009 dB of level error 25 ns after a step at slow_cold) or in the detector's `x` has not been separated. A channel run at slow_cold on the path 8, 12, 10, 9, replayed with the output common mode held, would separate them.
 
-## Calibration with the kept detector
+## Calibration with the earlier detector
 
 `cal` at tt and over its five fixed-seed mismatch samples (`signoff sim`, schematic with the extracted modulator):
 
