@@ -18,7 +18,7 @@ The replica's base sits at the midpoint of two 10 kohm resistors from the square
 
 The track buffer's sink (`xtk`), the readout bias sink (`xnb`) and the hold-buffer bias sink (`xnf`) hang on a line of their own, `nq`, fed from a copy of the reference diode's current (`xqm`, `xqmc`, `xpq`), which no signal reaches. The replica line `pr` is no longer quiet, because the replica now takes the bases' common mode. The `pbias` diode and its sink run at 100 uA instead of 25 uA, so `pbias` returns within a few nanoseconds after `ts` kicks it.
 
-The ports are unchanged. The cell draws about 0.7 mA more from `vdd` (followers, their base line, the quiet line and the faster `pbias`).
+The ports are unchanged. The cell draws about 0.7 mA more from `vdd` (followers, their base line, the quiet line and the faster `pbias`), and `power` at tt reads 44.4 mW, against 42.7 mW in the run recorded at the end of this note.
 
 ## Design runs of the fix
 
@@ -49,7 +49,7 @@ The common mode accounts for all but a few hundredths of a decibel, and of the r
 | 96 fF | 0.012, 0.001, 0.001 | 374 mV | channel run: 81.47 mV (-0.09 dB) |
 | 96 fF, 40 kohm in the follower bases | | | channel run: 81.34 mV, no gain |
 | 216 fF | 0.003, 0.002, 0.001 | 371 mV | channel run: 81.62 mV (-0.07 dB) |
-| 216 fF, reference diode of area 4 | 0.001, 0.003, 0.001 | 448 mV | kept |
+| 216 fF, reference diode of area 4 | 0.001, 0.003, 0.001 | 448 mV | channel run: 81.60 mV (-0.07 dB), kept |
 
 Without the capacitor the follower, whose transit frequency at 100 uA lies far above 9.5 GHz, loads each base with about 1/gm at 9.5 GHz through its base node's own capacitance, and the output loses 0.45 dB. The capacitor lowers the follower's transit frequency, so the output sees the 20 kohm instead. With the reference diode of area 5 the readings fell by about a fifth against the old cell, because the base network takes some of the swing. Area 4 raises the squarer's current by a quarter and brings them back to within 3% (448 against 456 mV in the replay at tt). The rest level of `x` rises with it.
 
@@ -114,9 +114,15 @@ The settling figure before each Q hold, from the same runs:
 
 Before the fix the largest figures were 0.92 dB (tt), 2.57 dB (slow_cold) and 0.58 dB (fast_hot). In every run the trim code agrees with the sign of every held difference.
 
+The base network costs a little output level. `states` at tt (`--samples 0`, schematic) gives `avg_gain_db` of 0.857 against 0.929 before the change (at commit a79df85), and the other figures of that run (`imbalance_db` 0.059, `rms_phase_deg` 2.794, `rms_gain_db` 0.508, `rms_phase_wide_deg` 3.476) moved by under 0.002. The channel run at tt puts the tone 0.07 dB lower (81.60 against 82.30 mV).
+
+`startup`, `stability` and `power` at tt, slow_cold and fast_hot (`--samples 0`, schematic) on the same commit give settling times of 0.71 to 0.79 us on the fast ramp and 0 on the slow one, a smallest phase margin of 59.1 deg (fast_hot), and 44.4 mW at tt (28.8 mW at slow_cold and 63.5 mW at fast_hot, where the power row does not apply). The bias cell is unchanged, and `startup` and `stability` do not contain the detector.
+
 ## What is left
 
-The settling line is met at tt and fast_hot but not at slow_cold, where the first trial step (code 8 to 12, up by 1.6 dB) leaves 0.053 dB. There `tr` rises by about 180 mV within 10 ns, overshoots its final level by about 3 mV at 258 ns and is still falling 0.6 mV a nanosecond at the hold (263.8 ns). The design runs at slow_cold only stepped down (8 to 4), where the replay gave 0.027 dB, so whether the overshoot lies in the RF level (`trimstep` reads 0.009 dB of level error 25 ns after a step at slow_cold) or in the detector's `x` has not been separated. A channel run at slow_cold on the path 8, 12, 10, 9, replayed with the output common mode held, would separate them.
+The settling line is met at tt and fast_hot but not at slow_cold, where the first trial step (code 8 to 12, up by 1.6 dB) leaves 0.053 dB. There `tr` rises by about 180 mV within 10 ns, overshoots its final level by about 3 mV at 258 ns and is still falling at the hold (263.8 ns). The channel run at slow_cold on the same path (8, 12, 10, 9) gives 0.006, 0.016, 0.012 and 0.006 dB with the same readings (537 mV at code 12), and its `tr` overshoots by only 1 mV. The extra in `cal` therefore comes from what the channel run leaves out (the switch from state 0 two clocks earlier, the 10 MHz ripple on `vddl`, the logic's own edges), and it has not been separated. Replays of `cal`'s own outputs (`rfout_p` and `rfout_n` saved in a copy of the `cal` deck), with and without their common mode, would separate the RF level from the detector.
+
+The new cell adds nine `npn13G2` instances. Their area mismatch moves the squarer's current and with it the scale of the reading (the replica follows the bases, so the rest level of `x` does not move with them), and the quiet line's current moves the track buffer's offset by the same amount for both holds. No mismatch samples of `cal` or `det` were run with the new cell.
 
 ## Calibration with the earlier detector
 
