@@ -12,7 +12,7 @@ Each trim step changes the Q DAC's current in the modulator loads, so the common
 
 ## Fix
 
-The squarer bases sit on `npn13G2` emitter followers (`xfp`, `xfn`, 100 uA each) instead of the 10 kohm resistors, so their common-mode impedance below 100 MHz is about 1/gm, 260 ohm. A follower alone would be just as low at 9.5 GHz and load the output, so each has 20 kohm in its base (`xrgp`, `xrgn`) and 216 fF from base to emitter (`xcfp`, `xcfn`). That sets its transit frequency near 3 GHz, above which the base sees the 20 kohm through the capacitor. The follower base line `vf` comes from a matching follower (`xqd1`) on a diode at the squarer's density (`xqd2`), so each squarer device carries about the reference's 100 uA, as under the 10 kohm bias. The followers' collectors hang on `vc`, 3.3 kohm below `vdd`, which keeps their VCE between 0.8 and 1.2 V.
+The squarer bases sit on `npn13G2` emitter followers (`xfp`, `xfn`, 100 uA each) instead of the 10 kohm resistors, so their common-mode impedance below 100 MHz is about 1/gm, 260 ohm. A follower alone would be just as low at 9.5 GHz and load the output, so each has 20 kohm in its base (`xrgp`, `xrgn`) and 216 fF from base to emitter (`xcfp`, `xcfn`). That sets its transit frequency near 3 GHz, above which the base sees the 20 kohm through the capacitor. The follower base line `vf` comes from a matching follower (`xqd1`) on a diode at the squarer's density (`xqd2`), so each squarer device carries about the reference's 100 uA, as under the 10 kohm bias. The followers' collectors hang on `vc`, 3.3 kohm below `vdd`, which keeps their VCE near 1 V and, by estimate, under 1.5 V at 2.7 V (the `vce` bench was not run with the new cell).
 
 The replica's base sits at the midpoint of two 10 kohm resistors from the squarer bases (`xrmp`, `xrmn`). Its DC level then follows the followers and not `vb`, so the offsets of the followers against their reference move the squarer's current, and with it the reading's scale, but not the rest level of `x`.
 
@@ -115,6 +115,23 @@ The settling figure before each Q hold, from the same runs:
 Before the fix the largest figures were 0.92 dB (tt), 2.57 dB (slow_cold) and 0.58 dB (fast_hot). In every run the trim code agrees with the sign of every held difference.
 
 The base network costs a little output level. `states` at tt (`--samples 0`, schematic) gives `avg_gain_db` of 0.857 against 0.929 before the change (at commit a79df85), and the other figures of that run (`imbalance_db` 0.059, `rms_phase_deg` 2.794, `rms_gain_db` 0.508, `rms_phase_wide_deg` 3.476) moved by under 0.002. The channel run at tt puts the tone 0.07 dB lower (81.60 against 82.30 mV).
+
+The `det` bench at tt (`--samples 0`, schematic, same commit) gives, against the figures in the note "Calibration readout: kickback, logic-supply ripple and slow holds":
+
+| Figure | Old cell | New cell |
+|---|---|---|
+| `reading_mv` | 484.9 | 469.2 |
+| `stepped_mv` | 698.9 | 673.4 |
+| `buffer_gain` | 0.997 | 0.997 |
+| `settle_db` | 0.0024 | 0.0027 |
+| `kick_mv` | 0.19 | 0.21 |
+| `buffer_offset_mv` | 0.018 | 0.010 |
+| `droop_mv` | 0.18 | 0.17 |
+| `ripple_tracked_mv`, `ripple_hold_mv` | 0.001, 0.001 | 0.004, 0.005 |
+| `rest_x_v`, `top_x_v` | 0.333, 0.839 | 0.368, 0.856 |
+| `idet_ma` | 1.55 | 2.29 |
+
+The `det` bench was not run at slow_cold or fast_hot with the new cell.
 
 `startup`, `stability` and `power` at tt, slow_cold and fast_hot (`--samples 0`, schematic) on the same commit give settling times of 0.71 to 0.79 us on the fast ramp and 0 on the slow one, a smallest phase margin of 59.1 deg (fast_hot), and 44.4 mW at tt (28.8 mW at slow_cold and 63.5 mW at fast_hot, where the power row does not apply). The bias cell is unchanged, and `startup` and `stability` do not contain the detector.
 
