@@ -6,9 +6,9 @@ xqref vb vb vss vss npn13G2 Nx=4                                                
 xcvb vb vss cap_cmim w=20u l=20u                                                                   $ 0.6 pf, holds vb against the rectified base current
 xcib ib_det vss cap_cmim w=20u l=20u                                                               $ 0.6 pf, cascode bases
 
-* squarer, ac coupled from the channel output. A trim step moves the output
+* squarer, ac coupled from the channel output. a trim step moves the output
 * common mode by about 90 mv within a few ns, and each mv at the bases moves x by
-* tens of mv, so the bases sit on followers instead of a 10 kohm bias.
+* tens of mv, so the bases sit on followers instead of a 10 kohm bias
 xccp inp bp cap_cmim w=9u l=9u                                                                     $ 120 ff, 84% of the swing reaches the base, 18 ff on the output
 xccn inn bn cap_cmim w=9u l=9u                                                                     $ 120 ff, 84% of the swing reaches the base, 18 ff on the output
 xfp vc gp bp vss npn13G2 Nx=1                                                                      $ base follower, about 260 ohm of common-mode impedance below 100 mhz
@@ -55,8 +55,8 @@ xrl x vss vss rppd w=1u l=34.6u                                                 
 xclamp x vb vss x sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u              $ off in use, holds x near 1.4 v at a -8 dbm tone
 cw_x x vss 5f
 
-* readout bias. Its gate lines hang on nq, not on nr, because x kicks nr through
-* xn2 and the replica now follows the squarer bases.
+* readout bias. its gate lines hang on nq, not on nr, because x kicks nr through
+* xn2 and the replica now follows the squarer bases
 xnb pbias nq vss vss sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u              $ 100 ua, so pbias returns within a few ns after ts kicks it
 xpb pbias pbias vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u           $ 2.5 ua a micron at l = 1 um
 xcpb vdd pbias cap_cmim w=15u l=15u                                                                $ 0.34 pf
