@@ -138,7 +138,7 @@ cw_gd gd vss 2f
 xpvs vs pq vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u                $ 100 ua
 xqsd vs vs vss vss npn13G2 Nx=1                                                                    $ sink reference
 xcvs vs vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
-xrvc vdd vc vss rppd w=1u l=12.7u                                                                  $ 3.3 kohm, follower vce 0.8 to 1.2 v and under 1.5 v at 2.7 v
+xrvc vdd vc vss rppd w=1u l=16.5u                                                                  $ 4.3 kohm, keeps the follower vce under 1.5 v at 2.7 v and -40 c with a -8 dbm tone
 xcvc vc vss cap_cmim w=15u l=15u                                                                   $ 0.34 pf
 cw_vs vs vss 2f
 cw_vc vc vss 3f
