@@ -12,7 +12,7 @@ Each trim step changes the Q DAC's current in the modulator loads, so the common
 
 ## Fix
 
-The squarer bases sit on `npn13G2` emitter followers (`xfp`, `xfn`, 100 uA each) instead of the 10 kohm resistors, so their common-mode impedance below 100 MHz is about 1/gm, 260 ohm. A follower alone would be just as low at 9.5 GHz and load the output, so each has 20 kohm in its base (`xrgp`, `xrgn`) and 216 fF from base to emitter (`xcfp`, `xcfn`). That sets its transit frequency near 3 GHz, above which the base sees the 20 kohm through the capacitor. The follower base line `vf` comes from a matching follower (`xqd1`) on a diode at the squarer's density (`xqd2`), so each squarer device carries about the reference's 100 uA, as under the 10 kohm bias. The followers' collectors hang on `vc`, 3.3 kohm below `vdd`, which keeps their VCE near 1 V and, by estimate, under 1.5 V at 2.7 V (the `vce` bench was not run with the new cell).
+The squarer bases sit on `npn13G2` emitter followers (`xfp`, `xfn`, 100 uA each) instead of the 10 kohm resistors, so their common-mode impedance below 100 MHz is about 1/gm, 260 ohm. A follower alone would be just as low at 9.5 GHz and load the output, so each has 20 kohm in its base (`xrgp`, `xrgn`) and 216 fF from base to emitter (`xcfp`, `xcfn`). That sets its transit frequency near 3 GHz, above which the base sees the 20 kohm through the capacitor. The follower base line `vf` comes from a matching follower (`xqd1`) on a diode at the squarer's density (`xqd2`), so each squarer device carries about the reference's 100 uA, as under the 10 kohm bias. The followers' collectors hang on `vc`, 4.3 kohm below `vdd`, which keeps their VCE under 1.5 V at 2.7 V. With 3.3 kohm the `vce` bench found 1.505 V on `xfp` and `xfn` at slow_cold and 2.7 V (1.424 V at fast_hot), so the resistor was lengthened to 4.3 kohm, after which the followers read 1.365 V and the largest VCE of the run was 1.423 V; at 2.3 V and -40 C the collector then sits about 0.4 V below the follower's base, which leaves its base-collector junction far from conduction in the cold.
 
 The replica's base sits at the midpoint of two 10 kohm resistors from the squarer bases (`xrmp`, `xrmn`). Its DC level then follows the followers and not `vb`, so the offsets of the followers against their reference move the squarer's current, and with it the reading's scale, but not the rest level of `x`.
 
