@@ -91,7 +91,7 @@ The replica takes the same common-mode step as each squarer device, so the subtr
 
 ## Calibration with the fix
 
-`cal` on commit a2e0f4b (`signoff sim ... cal --corner C --samples 0`, schematic with the extracted modulator):
+`cal` on commit a2e0f4b (`signoff sim ... cal --corner C --samples 0`, schematic with the extracted modulator), whose follower collector resistor was still 3.3 kohm:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -103,6 +103,8 @@ The replica takes the same common-mode step as each squarer device, so the subtr
 | `kick_mv` | 0.24 | 0.18 | 0.36 |
 | `hold_drift_mv` | 0.08 | 0.004 | 0.13 |
 | `ripple_mv` | 0.22 | 0.50 | 0.009 |
+
+`cal` at slow_cold on commit e77d3ba (4.3 kohm) gives `trim_code` 8, `settle_db` 0.058, `imbalance_db` 0.329 and `min_reading_mv` 371.3, so the longer resistor changes little. `cal` at tt was restarted on that commit and had not finished when this note was written; fast_hot was not rerun.
 
 The settling figure before each Q hold, from the same runs:
 
