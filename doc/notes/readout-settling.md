@@ -104,7 +104,7 @@ The replica takes the same common-mode step as each squarer device, so the subtr
 | `hold_drift_mv` | 0.08 | 0.004 | 0.13 |
 | `ripple_mv` | 0.22 | 0.50 | 0.009 |
 
-`cal` at slow_cold on commit e77d3ba (4.3 kohm) gives `trim_code` 8, `settle_db` 0.058, `imbalance_db` 0.329 and `min_reading_mv` 371.3, so the longer resistor changes little. `cal` at tt was restarted on that commit and had not finished when this note was written; fast_hot was not rerun.
+`cal` at slow_cold on commit e77d3ba (4.3 kohm) gives `trim_code` 8, `settle_db` 0.058, `imbalance_db` 0.329 and `min_reading_mv` 371.3, and at tt `trim_code` 7, `settle_db` 0.019, `imbalance_db` 0.059 and `min_reading_mv` 413.1, so the longer resistor changes little. fast_hot was not rerun on that commit.
 
 The settling figure before each Q hold, from the same runs:
 
