@@ -59,3 +59,18 @@ The gain falls by about a tenth, because the bleed flows in the shorter output r
 | Q minus I at the four strobes (mV) | +31.9, -148.8, -73.2, -22.7 | +74.0, -130.2, -39.3, +19.0 |
 
 In both runs the trim code agrees with the sign of every held difference. The differences at the last strobe are 19 mV and more, so these runs do not test a near tie after an overdrive the way the `cmp` case does.
+
+## Sample 5 with the fix
+
+`cal` over the five samples at tt was then run to the end on the same cells (`signoff sim ... cal --corner tt --samples 5 -j 4` on commit a79df85, the DAC still a schematic and the detector with its 10 kohm base bias). Samples 1 to 4 gave 0.039, 0.079, 0.206 and 0.106 dB (0.42, 0.09, 0.21 and 0.10 dB before the fix), and sample 5 still ended at code 8 with 0.689 dB. Its held readings at the last strobe (code 9) were 494.63 mV for I and 491.87 mV for Q, so the bit should have been kept.
+
+A rerun of that sample's deck with the comparator's nodes written (same draws) shows, half a nanosecond before each strobe:
+
+| Strobe | Code | `hi` - `hq` | `rd_i` - `rd_q` | `pre_p` - `pre_n` | Decision |
+|---|---|---|---|---|---|
+| 1 | 8 | 54.3 mV | 52.8 mV | -599 mV | I larger |
+| 2 | 12 | -162.9 mV | -160.2 mV | 1211 mV | Q larger |
+| 3 | 10 | -58.0 mV | -60.5 mV | 864 mV | Q larger |
+| 4 | 9 | 2.8 mV | -0.1 mV | 142 mV | Q larger, wrong |
+
+The preamplifier is no longer the only lag. While the Q hold tracks, `tr` still carries the trim step's common-mode kick, and `rd_q` stood 204 mV above `rd_i` 12 ns before the hold. After the hold closed, `rd_q` approached `hq` with a time constant of about 5 ns and was still 2.9 mV short of it at the strobe, and the preamplifier, driven 1.5 V to one side during the track, was still 142 mV out. Both held nodes also moved during the hold, `hi` by +6 mV and `hq` by -6 mV over 22 ns, through the followers' gate capacitance as their sources settled. All of this follows the large swing of `tr` during the track, which the detector's settling fix removes (`doc/notes/readout-settling.md`).
