@@ -73,4 +73,4 @@ A rerun of that sample's deck with the comparator's nodes written (same draws) s
 | 3 | 10 | -58.0 mV | -60.5 mV | 864 mV | Q larger |
 | 4 | 9 | 2.8 mV | -0.1 mV | 142 mV | Q larger, wrong |
 
-The preamplifier is no longer the only lag. While the Q hold tracks, `tr` still carries the trim step's common-mode kick, and `rd_q` stood 204 mV above `rd_i` 12 ns before the hold. After the hold closed, `rd_q` approached `hq` with a time constant of about 5 ns and was still 2.9 mV short of it at the strobe, and the preamplifier, driven 1.5 V to one side during the track, was still 142 mV out. Both held nodes also moved during the hold, `hi` by +6 mV and `hq` by -6 mV over 22 ns, through the followers' gate capacitance as their sources settled. All of this follows the large swing of `tr` during the track, which the detector's settling fix removes (`doc/notes/readout-settling.md`).
+The preamplifier is no longer the only lag. While the Q hold tracks, `tr` still carries the trim step's common-mode kick, and `rd_q` stood 204 mV above `rd_i` 12 ns before the hold. After the hold closed, `rd_q` approached `hq` with a time constant of about 5 ns and was still 2.9 mV short of it at the strobe, and the preamplifier, driven 1.5 V to one side during the track, was still 142 mV out. Both held nodes also moved during the hold, `hi` by +6 mV and `hq` by -6 mV over 22 ns, most likely through the followers' gate capacitance as their sources settled (not separated by a run). All of this follows the large swing of `tr` during the track, which the detector's settling fix removes (`doc/notes/readout-settling.md`).
