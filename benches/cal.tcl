@@ -7,8 +7,10 @@ set stop [expr {$bench::release + 385e-9}]
 set tracked xch.xcore.xdet.tr
 set held_i xch.xcore.xdet.hi
 set held_q xch.xcore.xdet.hq
+set read_i xch.xcore.rd_i
+set read_q xch.xcore.rd_q
 set probes [list v(cal_done) v(cal_sat) v(trim3) v(trim2) v(trim1) v(trim0) v(xch.hold_i) v(xch.hold_q) v(xch.strobe) \
-  v($tracked) v($held_i) v($held_q) v(xch.xcore.iref_i)]
+  v($tracked) v($held_i) v($held_q) v(xch.xcore.iref_i) v($read_i) v($read_q)]
 set lines [bench::channel_deck "cal" $stop {{0 0}} $ripple_deg]
 lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save [join $probes]"
 lappend lines "tran $bench::step [format %.4g $stop] 0 $bench::step" "wrdata cal.txt [join $probes]" ".endc"
@@ -17,7 +19,7 @@ bench::run cal $lines
 set data [bench::data cal.txt]
 set times [meas::vector $data time]
 set half [expr {$bench::vddl / 2}]
-foreach name [list cal_done cal_sat trim3 trim2 trim1 trim0 xch.hold_i xch.hold_q xch.strobe $tracked $held_i $held_q] {
+foreach name [list cal_done cal_sat trim3 trim2 trim1 trim0 xch.hold_i xch.hold_q xch.strobe $tracked $held_i $held_q $read_i $read_q] {
   set wave($name) [meas::vector $data v($name)]
 }
 set end [lindex $times end]
@@ -37,6 +39,7 @@ set rest_i [lindex $wave($held_i) 0]
 set rest_q [lindex $wave($held_q) 0]
 set kick 0.0
 set index 0
+set levels {}
 foreach window $windows {
   lassign $window before after
   foreach name [list $held_i $held_q] {
@@ -45,8 +48,11 @@ foreach window $windows {
   }
   set reading_i [expr {[meas::at $times $wave($held_i) $before] - $rest_i}]
   set reading_q [expr {[meas::at $times $wave($held_q) $before] - $rest_q}]
-  puts [format "strobe %d at %.2f ns: reading i %.2f mV, q %.2f mV" $index [expr {($before + 0.5e-9) * 1e9}] \
-    [expr {$reading_i * 1e3}] [expr {$reading_q * 1e3}]]
+  set level_i [meas::at $times $wave($read_i) $before]
+  set level_q [meas::at $times $wave($read_q) $before]
+  lappend levels $level_i $level_q
+  puts [format "strobe %d at %.2f ns: reading i %.2f mV, q %.2f mV, comparator inputs i %.4f V, q %.4f V" $index \
+    [expr {($before + 0.5e-9) * 1e9}] [expr {$reading_i * 1e3}] [expr {$reading_q * 1e3}] $level_i $level_q]
   if {$index == 0} { set first_i $reading_i }
   incr index
 }
@@ -105,3 +111,7 @@ puts [meas::figure cal_time_ns [expr {($done - $bench::release) * 1e9}]]
 puts [meas::figure imbalance_db $trimmed]
 puts [meas::figure untrimmed_imbalance_db $untrimmed]
 puts [meas::figure min_reading_mv [expr {1e3 * $smaller}]]
+puts [meas::figure rest_input_v [lindex $wave($read_i) 0]]
+puts [meas::figure low_input_v [meas::smallest $levels]]
+puts [meas::figure high_input_v [meas::largest $levels]]
+puts [meas::figure peak_input_v [meas::largest [concat $wave($read_i) $wave($read_q)]]]
