@@ -72,11 +72,44 @@ xcmp5 ina5 inb5 strobe_od decision5 nbias vdd_od vddl_od 0 cmp
 cw_decision4 decision4 0 10f
 cw_decision5 decision5 0 10f
 
+* input range: a strobe every 50 ns, the held level stepped from 0.95 to 1.65 v in eight groups of eight strobes
+* the moving input takes q minus i of +125, -125, +250, -250, +20, -20, +5 and -5 mv in each group
+* from 10 to 21 ns of each period it swings to 0.85 v (the no-signal level) before a positive difference
+* and to 1.9 v before a negative one, as the tracked q reading does while the trim settles
+* comparator 6 sees the moving input on ina as in the channel, comparator 7 on inb
+.param range_period=50n
+.func range_held(k) {0.95 + 0.1*floor(k/8)}
+.func range_diff(k) {((k - 8*floor(k/8)) == 0) ? 125m : ((k - 8*floor(k/8)) == 1) ? -125m :
++ ((k - 8*floor(k/8)) == 2) ? 250m : ((k - 8*floor(k/8)) == 3) ? -250m :
++ ((k - 8*floor(k/8)) == 4) ? 20m : ((k - 8*floor(k/8)) == 5) ? -20m :
++ ((k - 8*floor(k/8)) == 6) ? 5m : -5m}
+.func range_final(k) {range_held(k) + range_diff(k)}
+.func range_swing(k) {range_diff(k) > 0 ? 0.85 : 1.9}
+.func range_edge(x) {min(max(x/1n, 0), 1)}
+vdd_rg vdd_rg 0 {vdd}
+vddl_rg vddl_rg 0 {vddl}
+vst_rg strobe_rg_s 0 pulse(0 {vddl} 37.5n 100p 100p 12.4n {range_period})
+xbst_rg strobe_rg strobe_rg_s vddl_rg 0 sg13g2_buf_2
+cw_strobe_rg strobe_rg 0 15f
+bheld held 0 v=range_held(floor(time/range_period))
+bmoving moving 0 v=range_final(max(floor(time/range_period) - 1, 0))
++ + (range_swing(floor(time/range_period)) - range_final(max(floor(time/range_period) - 1, 0)))*range_edge(time - range_period*floor(time/range_period) - 10n)
++ + (range_final(floor(time/range_period)) - range_swing(floor(time/range_period)))*range_edge(time - range_period*floor(time/range_period) - 21n)
+xsa6 ina6 moving zero 0 source
+xsb6 inb6 held zero 0 source
+xsa7 ina7 held zero 0 source
+xsb7 inb7 moving zero 0 source
+xcmp6 ina6 inb6 strobe_rg decision6 nbias vdd_rg vddl_rg 0 cmp
+xcmp7 ina7 inb7 strobe_rg decision7 nbias vdd_rg vddl_rg 0 cmp
+cw_decision6 decision6 0 10f
+cw_decision7 decision7 0 10f
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save strobe vddl decision1 decision2 decision3 ina1 inb1 ina2 inb2 ina3 inb3 i(vddl) i(vdd) xcmp2.pre_p xcmp2.pre_n
 + decision4 decision5 xcmp4.pre_p xcmp4.pre_n xcmp5.pre_p xcmp5.pre_n
++ decision6 decision7 held moving xcmp6.pre_p xcmp6.pre_n xcmp7.pre_p xcmp7.pre_n
 op
 tran 50p 3.2025u
 let half = v(vddl)[0]/2
@@ -186,5 +219,61 @@ foreach k 4 5
 end
 echo "overdrive_error_mv = $&worst_error"
 echo "overdrive_wrong = $&wrong"
+
+* input range, read 0.5 ns before each strobe and 10 ns after it
+let range_wrong = 0
+let range_least = 1e3
+let range_low = 1e3
+let range_high = -1e3
+let pre6 = v(xcmp6.pre_p) - v(xcmp6.pre_n)
+let pre7 = v(xcmp7.pre_n) - v(xcmp7.pre_p)
+let k = 0
+while k < 64
+  let t_before = 37n + k*50n
+  let t_after = 47.5n + k*50n
+  foreach c 6 7
+    let level_held = 99
+    let level_moving = 99
+    let pre_before = 99
+    let decided = 99
+    meas tran level_held find v(held) at=$&t_before
+    meas tran level_moving find v(moving) at=$&t_before
+    meas tran pre_before find pre$c at=$&t_before
+    meas tran decided find v(decision$c) at=$&t_after
+    if level_held > 50 or level_moving > 50 or pre_before > 50 or decided > 50
+      echo "cmp bench: comparator $c was not measured at range strobe $&k"
+      quit 1
+    end
+
+    * comparator 6 decides high when the moving input is the higher, comparator 7 the other way round
+    let higher = level_moving gt level_held
+    if $c = 7
+      let higher = 1 - higher
+    end
+    let sign = 2*(level_moving gt level_held) - 1
+    let right_mv = 1e3*sign*pre_before
+    if (decided gt half) ne higher
+      let range_wrong = range_wrong + 1
+      echo "cmp bench: comparator $c decided range strobe $&k the wrong way, held $&level_held v, moving $&level_moving v"
+    end
+    if right_mv < range_least
+      let range_least = right_mv
+    end
+    if level_moving < range_low
+      let range_low = level_moving
+    end
+    if level_moving > range_high
+      let range_high = level_moving
+    end
+  end
+  let k = k + 1
+end
+let range_least_pre_mv = floor(10*range_least + 0.5)/10
+let range_low_v = floor(1000*range_low + 0.5)/1000
+let range_high_v = floor(1000*range_high + 0.5)/1000
+echo "range_wrong = $&range_wrong"
+echo "range_least_pre_mv = $&range_least_pre_mv"
+echo "range_low_v = $&range_low_v"
+echo "range_high_v = $&range_high_v"
 .endc
 .end
