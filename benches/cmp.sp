@@ -74,8 +74,8 @@ cw_decision5 decision5 0 10f
 
 * input range: a strobe every 50 ns, the held level stepped from 0.95 to 1.65 v in eight groups of eight strobes
 * the moving input takes q minus i of +125, -125, +250, -250, +20, -20, +5 and -5 mv in each group
-* from 10 to 21 ns of each period it swings to 0.85 v (the no-signal level) before a positive difference
-* and to 1.9 v before a negative one, as the tracked q reading does while the trim settles
+* as the tracked q reading does while the trim settles, it first swings for 4 ns, from 27.5 ns before the strobe,
+* down to 0.85 v (no signal) ahead of a positive difference, or up by as much above the held level (1.9 v at most)
 * comparator 6 sees the moving input on ina as in the channel, comparator 7 on inb
 .param range_period=50n
 .func range_held(k) {0.95 + 0.1*floor(k/8)}
@@ -84,7 +84,7 @@ cw_decision5 decision5 0 10f
 + ((k - 8*floor(k/8)) == 4) ? 20m : ((k - 8*floor(k/8)) == 5) ? -20m :
 + ((k - 8*floor(k/8)) == 6) ? 5m : -5m}
 .func range_final(k) {range_held(k) + range_diff(k)}
-.func range_swing(k) {range_diff(k) > 0 ? 0.85 : 1.9}
+.func range_swing(k) {range_diff(k) > 0 ? 0.85 : min(2*range_held(k) - 0.85, 1.9)}
 .func range_edge(x) {min(max(x/1n, 0), 1)}
 vdd_rg vdd_rg 0 {vdd}
 vddl_rg vddl_rg 0 {vddl}
@@ -94,7 +94,7 @@ cw_strobe_rg strobe_rg 0 15f
 bheld held 0 v=range_held(floor(time/range_period))
 bmoving moving 0 v=range_final(max(floor(time/range_period) - 1, 0))
 + + (range_swing(floor(time/range_period)) - range_final(max(floor(time/range_period) - 1, 0)))*range_edge(time - range_period*floor(time/range_period) - 10n)
-+ + (range_final(floor(time/range_period)) - range_swing(floor(time/range_period)))*range_edge(time - range_period*floor(time/range_period) - 21n)
++ + (range_final(floor(time/range_period)) - range_swing(floor(time/range_period)))*range_edge(time - range_period*floor(time/range_period) - 14n)
 xsa6 ina6 moving zero 0 source
 xsb6 inb6 held zero 0 source
 xsa7 ina7 held zero 0 source
