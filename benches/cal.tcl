@@ -9,8 +9,10 @@ set held_i xch.xcore.xdet.hi
 set held_q xch.xcore.xdet.hq
 set read_i xch.xcore.rd_i
 set read_q xch.xcore.rd_q
+set pre_p xch.xcore.xcmp.pre_p
+set pre_n xch.xcore.xcmp.pre_n
 set probes [list v(cal_done) v(cal_sat) v(trim3) v(trim2) v(trim1) v(trim0) v(xch.hold_i) v(xch.hold_q) v(xch.strobe) \
-  v($tracked) v($held_i) v($held_q) v(xch.xcore.iref_i) v($read_i) v($read_q)]
+  v($tracked) v($held_i) v($held_q) v(xch.xcore.iref_i) v($read_i) v($read_q) v($pre_p) v($pre_n) v(xch.decision)]
 set lines [bench::channel_deck "cal" $stop {{0 0}} $ripple_deg]
 lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save [join $probes]"
 lappend lines "tran $bench::step [format %.4g $stop] 0 $bench::step" "wrdata cal.txt [join $probes]" ".endc"
@@ -19,7 +21,7 @@ bench::run cal $lines
 set data [bench::data cal.txt]
 set times [meas::vector $data time]
 set half [expr {$bench::vddl / 2}]
-foreach name [list cal_done cal_sat trim3 trim2 trim1 trim0 xch.hold_i xch.hold_q xch.strobe $tracked $held_i $held_q $read_i $read_q] {
+foreach name [list cal_done cal_sat trim3 trim2 trim1 trim0 xch.hold_i xch.hold_q xch.strobe $tracked $held_i $held_q $read_i $read_q $pre_p $pre_n xch.decision] {
   set wave($name) [meas::vector $data v($name)]
 }
 set end [lindex $times end]
@@ -40,6 +42,7 @@ set rest_q [lindex $wave($held_q) 0]
 set kick 0.0
 set index 0
 set levels {}
+set wrong 0
 foreach window $windows {
   lassign $window before after
   foreach name [list $held_i $held_q] {
@@ -51,8 +54,14 @@ foreach window $windows {
   set level_i [meas::at $times $wave($read_i) $before]
   set level_q [meas::at $times $wave($read_q) $before]
   lappend levels $level_i $level_q
-  puts [format "strobe %d at %.2f ns: reading i %.2f mV, q %.2f mV, comparator inputs i %.4f V, q %.4f V" $index \
-    [expr {($before + 0.5e-9) * 1e9}] [expr {$reading_i * 1e3}] [expr {$reading_q * 1e3}] $level_i $level_q]
+  set preamplifier [expr {[meas::at $times $wave($pre_p) $before] - [meas::at $times $wave($pre_n) $before]}]
+  puts [format "strobe %d at %.2f ns: reading i %.2f mV, q %.2f mV, comparator inputs i %.4f V, q %.4f V, preamplifier %.1f mV" \
+    $index [expr {($before + 0.5e-9) * 1e9}] [expr {$reading_i * 1e3}] [expr {$reading_q * 1e3}] $level_i $level_q \
+    [expr {1e3 * $preamplifier}]]
+  if {([meas::at $times $wave(xch.decision) $after] > $half) != ($level_q > $level_i)} {
+    puts "strobe $index was decided the wrong way"
+    incr wrong
+  }
   if {$index == 0} { set first_i $reading_i }
   incr index
 }
@@ -111,6 +120,7 @@ puts [meas::figure cal_time_ns [expr {($done - $bench::release) * 1e9}]]
 puts [meas::figure imbalance_db $trimmed]
 puts [meas::figure untrimmed_imbalance_db $untrimmed]
 puts [meas::figure min_reading_mv [expr {1e3 * $smaller}]]
+puts [meas::figure wrong_decisions $wrong]
 puts [meas::figure rest_input_v [lindex $wave($read_i) 0]]
 puts [meas::figure low_input_v [meas::smallest $levels]]
 puts [meas::figure high_input_v [meas::largest $levels]]
