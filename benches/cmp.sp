@@ -1,4 +1,4 @@
-cmp: offset and delay at three input levels, inputs ramped across the threshold, and overdrive recovery
+cmp: offset and delay at three input levels, inputs ramped across the threshold, overdrive recovery and the input range
 * ina ramps from -12 mv to +12 mv about inb over 64 strobes and back again
 * each input is a detector buffer output, about 1 kohm with its route
 * the input levels span the buffered readings from no signal to a trial 1.6 db above a -15 dbm tone
