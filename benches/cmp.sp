@@ -74,8 +74,10 @@ cw_decision5 decision5 0 10f
 
 * input range: a strobe every 50 ns, the held level stepped from 0.95 to 1.65 v in eight groups of eight strobes
 * the moving input takes q minus i of +125, -125, +250, -250, +20, -20, +5 and -5 mv in each group
-* as the tracked q reading does while the trim settles, it first swings for 4 ns, from 27.5 ns before the strobe,
-* down to 0.85 v (no signal) ahead of a positive difference, or up by as much above the held level (1.9 v at most)
+* as the tracked q reading does while the trim settles, it first swings, 27.5 ns before the strobe, down to 0.85 v
+* (no signal) ahead of a positive difference, or up by as much above the held level (1.9 v at most) ahead of a negative one
+* it then returns with the detector's 4 ns time constant, scaled to land on its final level when the q hold is taken,
+* 12.5 ns before the strobe
 * comparator 6 sees the moving input on ina as in the channel, comparator 7 on inb
 .param range_period=50n
 .func range_held(k) {0.95 + 0.1*floor(k/8)}
@@ -86,6 +88,7 @@ cw_decision5 decision5 0 10f
 .func range_final(k) {range_held(k) + range_diff(k)}
 .func range_swing(k) {range_diff(k) > 0 ? 0.85 : min(2*range_held(k) - 0.85, 1.9)}
 .func range_edge(x) {min(max(x/1n, 0), 1)}
+.func range_return(x) {(1 - exp(-min(max(x, 0), 14n)/4n))/(1 - exp(-14n/4n))}
 vdd_rg vdd_rg 0 {vdd}
 vddl_rg vddl_rg 0 {vddl}
 vst_rg strobe_rg_s 0 pulse(0 {vddl} 37.5n 100p 100p 12.4n {range_period})
@@ -94,7 +97,7 @@ cw_strobe_rg strobe_rg 0 15f
 bheld held 0 v=range_held(floor(time/range_period))
 bmoving moving 0 v=range_final(max(floor(time/range_period) - 1, 0))
 + + (range_swing(floor(time/range_period)) - range_final(max(floor(time/range_period) - 1, 0)))*range_edge(time - range_period*floor(time/range_period) - 10n)
-+ + (range_final(floor(time/range_period)) - range_swing(floor(time/range_period)))*range_edge(time - range_period*floor(time/range_period) - 14n)
++ + (range_final(floor(time/range_period)) - range_swing(floor(time/range_period)))*range_return(time - range_period*floor(time/range_period) - 11n)
 xsa6 ina6 moving zero 0 source
 xsb6 inb6 held zero 0 source
 xsa7 ina7 held zero 0 source
