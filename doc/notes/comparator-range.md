@@ -4,9 +4,9 @@
 
 In a clean-clone CI run with the modulator's doublets split into units (commit f304492 on the comparator with 60u/4u loads), `cal` at slow_cold ended at trim code 12 with 1.30 dB of imbalance. Its second strobe, with the Q reading 124 mV above the I reading (515 against 391 mV above rest), was decided the wrong way. Two causes were possible: the preamplifier's memory of an overdrive (see the note "Comparator preamplifier remembering an overdrive"), or its input pair running out of headroom at 2.3 V, which the crossed corners had shown at a 1.75 V input level.
 
-## Cause
+## Cause of the CI failure
 
-The run was repeated on the schematic with the split modulator and the comparator before the overdrive fix (`cal`, slow_cold, split modulator with 60u/4u loads and no bleed). It ended at code 12 with 1.298 dB, as in CI, and `wrong_decisions` was 1. At the second strobe the inputs were 1.259 V (`rd_i`) and 1.380 V (`rd_q`), but `pre_p - pre_n` was still -116 mV. While the Q hold tracks, `rd_q` follows the detector through each trim step, and 25 ns before that strobe it fell to the no-signal level, 407 mV below `rd_i`. The old preamplifier had not recovered from that swing when the strobe came. The same run with the present comparator (30u/2u loads, 3 uA bleed) ended at code 8 with 0.339 dB and decided every strobe right. The inputs at the strobes lay between 1.23 and 1.51 V, where the preamplifier keeps its full gain at slow_cold, so the input range did not cause the failure.
+The run was repeated on the schematic with the split modulator and the comparator before the overdrive fix (`cal`, slow_cold). It ended at code 12 with 1.298 dB, as in CI, with `wrong_decisions` at 1. At the second strobe the inputs were 1.259 V (`rd_i`) and 1.380 V (`rd_q`), but `pre_p - pre_n` was still -116 mV. While the Q hold tracks, `rd_q` follows the detector through each trim step, and 25 ns before that strobe it fell to the no-signal level, 407 mV below `rd_i`. The old preamplifier had not recovered from that swing when the strobe came. With the present comparator (30u/2u loads, 3 uA bleed) the same run ended at code 8 with 0.339 dB and decided every strobe right. The inputs at the strobes lay between 1.23 and 1.51 V, where the preamplifier keeps its full gain at slow_cold, so the input range did not cause the failure.
 
 ## Input levels
 
@@ -19,27 +19,40 @@ The run was repeated on the schematic with the split modulator and the comparato
 | `peak_input_v` | highest input anywhere in the run |
 | `wrong_decisions` | strobes decided against the sign of the held difference |
 
-The hold buffers have a gain near 1, so an input lies at the rest level plus the held reading. A reading of 515 mV puts it at 1.38 V at slow_cold, and a reading 50% larger (0.78 V) at 1.65 V. Between strobes the tracked `rd_q` swings by up to about one reading in either direction within 25 to 27 ns ahead of the strobe, down to the no-signal level or up by as much. The Q hold is taken 12.4 ns ahead of each strobe, after which `rd_q` stays within a few millivolts of its held value.
+The hold buffers have a gain near 1, so an input lies at the rest level plus the held reading. A reading of 515 mV puts it at 1.38 V at slow_cold, and a reading 50% larger (0.78 V) at 1.65 V. Between strobes the tracked `rd_q` swings by up to about one reading in either direction, 25 to 27 ns ahead of the strobe, down to the no-signal level or up by as much. It then returns with a time constant of 3 to 4 ns. The Q hold is taken 12.4 ns ahead of each strobe, and its pedestal moves `rd_q` once more by some millivolts over the following 10 ns.
 
-`cal`, slow_cold, schematic (whole-device modulator unless marked split):
+`cal`, schematic, one run each (the whole-device modulator unless marked split, the present comparator unless marked old):
 
-| Figure | present comparator | split, present comparator | split, comparator before the overdrive fix |
-|---|---|---|---|
-| `trim_code` | 8 | 8 | 12 |
-| `imbalance_db` | 0.328 | 0.339 | 1.298 |
-| `wrong_decisions` | | | 1 |
-| `rest_input_v` | 0.867 | 0.867 | 0.867 |
-| `low_input_v` | 1.236 | 1.229 | 1.229 |
-| `high_input_v` | 1.390 | 1.380 | 1.510 |
-| `peak_input_v` | 1.693 | 1.690 | 1.698 |
-| Q minus I at the four strobes (mV) | -26.3, +128.4, +77.7, +20.6 | -27.2, +123.5, +75.1, +18.8 | -27.2, +123.7, +254.1, +225.5 |
-| swing of Q minus I ahead of strobes 2 to 4 (mV) | -406, +430, +219 | | -407, -113, +440 |
+| Figure | slow_cold | slow_cold, split | slow_cold, split, old | fast_hot | tt, split |
+|---|---|---|---|---|---|
+| `trim_code` | 8 | 8 | 12 | 5 | 7 |
+| `imbalance_db` | 0.328 | 0.339 | 1.298 | 0.206 | 0.069 |
+| `wrong_decisions` | | | 1 | 0 | |
+| `rest_input_v` | 0.867 | 0.867 | 0.867 | 0.905 | 0.890 |
+| `low_input_v` | 1.236 | 1.229 | 1.229 | 1.308 | 1.188 |
+| `high_input_v` | 1.390 | 1.380 | 1.510 | 1.463 | 1.365 |
+| `peak_input_v` | 1.693 | 1.690 | 1.698 | 1.684 | 1.732 |
+| held Q minus I at the four strobes (mV) | -26.3, +128.4, +77.7, +20.6 | -27.2, +123.5, +75.1, +18.8 | -27.2, +123.7, +254.1, +225.5 | +78.3, -77.7, +13.5, -31.9 | +33.2, -143.9, -68.3, -18.3 |
+| swing of Q minus I ahead of strobes 2 to 4 (mV) | -406, +430, +219 | | -407, -113, +440 | -108, -288, +85 | |
 
-The first two runs were made before `wrong_decisions` was added to the bench, and their trim codes agree with the sign of every held difference. The third run kept bit 2 on its wrong second decision, so the search ended at code 12 although its last two strobes were decided right.
+The runs without a `wrong_decisions` figure were made before it was added, and their trim codes agree with the sign of every held difference. The old comparator kept bit 2 on its wrong second decision, so the search ended at code 12 although its last two strobes were decided right. At fast_hot the third strobe saw 12.1 mV at the comparator inputs with the preamplifier output at only +41.5 mV, because `rd_q` came from 288 mV below `rd_i` and crossed zero 11 ns before the strobe, and the preamplifier output crossed zero 2 ns before it.
+
+## Over mismatch
+
+`cal`, tt, schematic, split modulator, present comparator, `--samples 5`:
+
+| Figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|
+| `trim_code` | 6 | 7 | 7 | 6 | 7 |
+| `imbalance_db` | 0.228 | 0.439 | 0.573 | 0.176 | 0.409 |
+| `untrimmed_imbalance_db` | 0.608 | 0.012 | 0.127 | 1.041 | 0.023 |
+| held Q minus I at the four strobes (mV) | +59.1, -112.0, -39.2, +9.4 | +22.4, -149.2, -76.6, -28.8 | -5.1, -142.1, -84.2, -47.8 | +60.8, -87.3, -26.2, +15.2 | +20.6, -166.0, -86.5, -31.9 |
+
+`signoff sim` reports `imbalance_mismatch` missed, at 0.573 dB in sample 3. That sample misses the line because its first strobe was decided the wrong way. The tracked difference sat at +9.7 mV until the Q hold was taken 12 ns before the strobe, and the hold's pedestal then took `rd_q` down by 14 mV, to -4.1 mV at the strobe, still moving by 0.6 mV in the last 2 ns. The preamplifier had not followed this step, so the search went down from code 8 instead of up. In samples 2 and 5 every decision agrees with the held difference, and the 0.439 and 0.409 dB come from the readings themselves, which put Q 22 and 21 mV above I at code 8 where the small-signal balance is 0.012 and 0.023 dB. The nominal run at tt is in the table above.
 
 ## Preamplifier over its input range
 
-The preamplifier's input pair (`sg13_lv_nmos`, 60u/5u) sits under diode loads on `vdd`. Its drains rest about one `sg13_hv_pmos` gate voltage below `vdd` (1.27 V at slow_cold, 1.37 V at ff_hot_low), so the pair leaves saturation once its inputs rise more than about 0.35 V above its drains. A DC sweep of the comparator alone (schematic, strobe low, tail bias as in the `cmp` bench) gave the small-signal gain `pre_p - pre_n` over the input difference:
+The preamplifier's input pair (`sg13_lv_nmos`, 60u/5u) sits under diode loads on `vdd`. Its drains rest about one `sg13_hv_pmos` gate voltage below `vdd` (1.27 V at slow_cold, 1.37 V at ff_hot_low), so the pair leaves saturation once its inputs rise more than about 0.35 V above its drains. A DC sweep of the comparator alone (schematic, hand deck, strobe low, tail bias as in the `cmp` bench) gave the small-signal gain `pre_p - pre_n` over the input difference:
 
 | Input level (V) | 1.0 | 1.4 | 1.5 | 1.6 | 1.7 | 1.8 | 1.9 |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +65,7 @@ The output keeps its sign for differences of 150 and 600 mV at every level from 
 
 ## Range case of the cmp bench
 
-Comparators 6 and 7 of the `cmp` bench have their own supplies and strobe buffer, with a strobe every 50 ns. One input is held at 0.95 V and raised by 0.1 V every eight strobes up to 1.65 V. The other takes differences of +125, -125, +250, -250, +20, -20, +5 and -5 mV against it in each group of eight. Ahead of each strobe it first swings for 4 ns, starting 27.5 ns before the strobe, as the tracked reading does: down to 0.85 V ahead of a positive difference, or up by the same distance above the held level (at most 1.9 V) ahead of a negative one. Comparator 6 has the moving input on `ina`, as the channel has `rd_q`, and comparator 7 on `inb`.
+Comparators 6 and 7 of the `cmp` bench have their own supplies and strobe buffer, with a strobe every 50 ns. One input is held at 0.95 V and raised by 0.1 V every eight strobes up to 1.65 V. The other takes differences of +125, -125, +250, -250, +20, -20, +5 and -5 mV against it in each group of eight. Ahead of each strobe it first swings, 27.5 ns before the strobe, down to 0.85 V ahead of a positive difference, or up by the same distance above the held level (at most 1.9 V) ahead of a negative one. It then returns with a 4 ns time constant, scaled to land on its level 12.5 ns before the strobe, when the Q hold is taken in the channel. Comparator 6 has the moving input on `ina`, as the channel has `rd_q`, and comparator 7 on `inb`.
 
 | Figure | Meaning |
 |---|---|
@@ -60,28 +73,41 @@ Comparators 6 and 7 of the `cmp` bench have their own supplies and strobe buffer
 | `range_least_pre_mv` | least `pre_p - pre_n` of the right sign 0.5 ns before a strobe, negative if of the wrong sign |
 | `range_low_v`, `range_high_v` | lowest and highest level of the moving input at a strobe |
 
-`cmp` bench, schematic, `signoff sim signoff/mekvane.toml cmp --corner slow_cold,tt,fast_hot --samples 0`, with the present comparator, and at ff_hot_low through the crossed-corner configuration:
+`cmp` bench, schematic, `signoff sim signoff/mekvane.toml cmp --samples 0`, present comparator:
 
-| Figure | tt | slow_cold | fast_hot | ff_hot_low |
-|---|---|---|---|---|
-| `range_wrong` | 0 | 0 | 0 | 4 |
-| `range_least_pre_mv` | 43.3 | 13.2 | 34.6 | -13.5 |
-| `range_low_v`, `range_high_v` | 0.7, 1.9 | 0.7, 1.9 | 0.7, 1.9 | 0.7, 1.9 |
-| `offset_mv` | 0 | 0 | 0 | 2.25 |
-| `hysteresis_mv` | 0.13 | 0.58 | 0.13 | 3.93 |
-| `delay_ns` | 2.44 | 3.03 | 2.16 | 2.99 |
-| `overdrive_error_mv` | 0.01 | 0.01 | 0.01 | 0.01 |
-| `overdrive_wrong` | 0 | 0 | 0 | 0 |
-| `ipre_ua` | 102.9 | 79.6 | 123.2 | 122.8 |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `range_wrong` | 0 | 4 | 4 |
+| `range_least_pre_mv` | -15.5 | -50.8 | -21.9 |
+| `range_low_v`, `range_high_v` | 0.7, 1.9 | 0.7, 1.9 | 0.7, 1.9 |
+| `offset_mv` | 0 | 0 | 0 |
+| `hysteresis_mv` | 0.13 | 0.58 | 0.13 |
+| `delay_ns` | 2.44 | 3.03 | 2.16 |
+| `overdrive_error_mv` | 0.01 | 0.01 | 0.01 |
+| `overdrive_wrong` | 0 | 0 | 0 |
+| `ipre_ua` | 102.9 | 79.6 | 123.2 |
 
-The comparator is unchanged, so the earlier figures at tt, slow_cold and fast_hot are those of the note on the overdrive fix. At every corner the least margin is at the 1.65 V level with 5 mV of difference, which lies above the knee at slow_cold and ff_hot_low. At ff_hot_low the four wrong decisions are the 5 mV differences at 1.65 V, and the ramp at 1.75 V gives 2.25 mV of offset and 3.93 mV of hysteresis, against 1.87 and 3.18 mV with the 60u/4u loads in the crossed-corner run. The channel's inputs reached 1.51 V at most in the runs above, and the detector's buffered readings at ff_hot_low lie between 0.86 and 1.22 V, so neither 1.65 V nor 1.75 V is reached there.
+At slow_cold the four wrong decisions are the 5 mV differences at 1.65 V, above the knee, and at fast_hot the +5 mV differences at 1.55 and 1.65 V. At tt every decision came out right, but the preamplifier output still had the wrong sign 0.5 ns before one strobe. At 1.35 and 1.45 V the preamplifier output 0.5 ns before the strobe still had the wrong sign for +5 mV (-0.3 and -8.0 mV), and those decisions came out right only because the output kept moving during the evaluation. The comparator is unchanged, so the earlier figures are those of the note on the overdrive fix.
 
 ## Attempts
 
-- The first range case swung the moving input to 0.85 or 1.9 V whatever the held level, from 27.5 to 16.5 ns before each strobe (`cmp`, slow_cold, commit 7635efc). It gave `range_wrong` 32 and `range_least_pre_mv` -171.1. Every 5 mV difference was decided wrong at every level, and the 20 mV differences at 1.65 V too. A swing of 0.8 V on one input pulls its load node by some 300 mV through the pair's gate-drain capacitance, and the diode nodes then settle with a time constant of about 3 ns. The load imbalance peaks at about 500 mV and 15 ns later still outweighs what a 5 mV input difference makes. Swings that large at low levels and that late before the strobe do not occur in `cal`, so the case was shaped after the tracked reading instead.
-- Two `sg13_lv_nmos` diodes (1u/0.13u) between `pre_p` and `pre_n`, to limit the output swing, gave 17 wrong decisions over the same sequence (comparator 6 alone, slow_cold, hand deck), against 16 for comparator 6 in the bench run above. The output node is therefore not what limits recovery, and the clamp was not kept.
+1. The first range case swung the moving input to 0.85 or 1.9 V whatever the held level, and held it there from 27.5 to 16.5 ns before each strobe (`cmp`, slow_cold, commit 7635efc). It gave `range_wrong` 32 and `range_least_pre_mv` -171.1, with every 5 mV difference decided wrong at every level, and the 20 mV differences at 1.65 V too. A swing of 0.8 V on one input pulls its load node by some 300 mV through the pair's gate-drain capacitance, and the load imbalance (about 500 mV at its peak) then settles with a time constant of about 3 ns. Swings that large at low levels and that late before the strobe do not occur in `cal`.
+2. A swing of 4 ns from 27.5 ns before the strobe, followed by a 1 ns step to the final level (`cmp`, commit 63d84bb), gave no wrong decision at tt, slow_cold and fast_hot (`range_least_pre_mv` 43.3, 13.2 and 34.6). At ff_hot_low, through the crossed-corner configuration, it gave 4 wrong decisions, the 5 mV differences at 1.65 V, and the ramp at 1.75 V gave 2.25 mV of offset and 3.93 mV of hysteresis against 1.87 and 3.18 mV with the 60u/4u loads. The inputs at ff_hot_low stay below 1.22 V in the channel. The fast_hot `cal` run and sample 3 then showed that the input still moves in the last 12 ns, which this case did not model, so it was replaced by the case above.
+3. Two `sg13_lv_nmos` diodes (1u/0.13u) between `pre_p` and `pre_n`, to limit the output swing, gave 17 wrong decisions over the sequence of the first attempt (comparator 6 alone, slow_cold, hand deck), against 16 for comparator 6 in the bench. They were not kept.
+4. Variants of the cell were run on the present range case with comparator 6 alone (hand deck, schematic). None of them is in the cell, and none was checked for offset over mismatch, power or the other figures of the bench.
+
+| Variant | fast_hot | tt | slow_cold |
+|---|---|---|---|
+| present cell | -21.9 | -15.5 | -50.8 |
+| StrongARM inputs 8u/0.5u | -10.6 | | |
+| as above, output resistors halved with two mirror units a side | -83.5 | | |
+| StrongARM inputs 8u/0.5u, bleed 12u/6u (about 5 uA), resistors 131 um | +3.3 | +10.6 | -29.0 |
+| StrongARM inputs 8u/0.5u, bleed 24u/6u (about 10 uA), resistors 110 um | +14.4 | | |
+
+The figure is `range_least_pre_mv`. The smaller StrongARM pair cuts the capacitance on `pre_p` and `pre_n`, and a larger bleed keeps the starved diode's transconductance up, which shortens the load nodes' recovery. More mirror gate area on the load nodes slows them, which outweighs the faster output node. At slow_cold the 5 mV differences at 1.65 V stay wrong with every variant, because that level lies above the knee.
 
 ## Open points
 
-- At the 1.65 V level the margin at slow_cold is 13 mV at the preamplifier output, about 1.5 mV referred to the input, against an estimated 0.55 mV sigma of the readout path. No mismatch samples of the range case were run.
-- A faster recovery of the load nodes (more bleed, or a cascode that keeps the input pair's gate-drain capacitance off the diodes) and more headroom at 2.3 V (diode loads of lower threshold) were not tried.
+- The comparator does not decide a 5 mV difference reliably within 12.5 ns of a swing as large as one reading, and in sample 3 a 4 mV difference after a 14 mV pedestal step was decided wrong, so `imbalance_mismatch` still fails with the split modulator.
+- A larger bleed with a smaller StrongARM pair is the most promising change. It must be checked for offset over mismatch (the bleed's current mismatch reaches the input), for `ipre_ua`, and in `cal` over the five samples.
+- A hold that is taken earlier, or a strobe later in the hold, would give the preamplifier more time, but both belong to the logic and the detector.
