@@ -21,7 +21,7 @@ The run was repeated on the schematic with the split modulator and the comparato
 
 The hold buffers have a gain near 1, so an input lies at the rest level plus the held reading. A reading of 515 mV puts it at 1.38 V at slow_cold, and a reading 50% larger (0.78 V) at 1.65 V. Between strobes the tracked `rd_q` swings by up to about one reading in either direction, 25 to 27 ns ahead of the strobe, down to the no-signal level or up by as much. It then returns with a time constant of 3 to 4 ns. The Q hold is taken 12.4 ns ahead of each strobe, and its pedestal moves `rd_q` once more by some millivolts over the following 10 ns.
 
-`cal`, schematic, one run each (the whole-device modulator unless marked split, the present comparator unless marked old):
+`cal`, schematic, `signoff sim signoff/mekvane.toml cal --corner ... --samples 0`, one run each (the whole-device modulator unless marked split, the present comparator unless marked old). The runs were made on commits f75ca35 (slow_cold) and ba37f8e (fast_hot), and the split ones on commit 34b4304, which takes `cells/vm.sp` and `layout/vm.py` from f304492, with commit 0b51cf6 adding the old comparator:
 
 | Figure | slow_cold | slow_cold, split | slow_cold, split, old | fast_hot | tt, split |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The runs without a `wrong_decisions` figure were made before it was added, and t
 
 ## Over mismatch
 
-`cal`, tt, schematic, split modulator, present comparator, `--samples 5`:
+`cal`, tt, schematic, split modulator, present comparator, `--samples 5` on commit 34b4304:
 
 | Figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Comparators 6 and 7 of the `cmp` bench have their own supplies and strobe buffer
 | `range_least_pre_mv` | least `pre_p - pre_n` of the right sign 0.5 ns before a strobe, negative if of the wrong sign |
 | `range_low_v`, `range_high_v` | lowest and highest level of the moving input at a strobe |
 
-`cmp` bench, schematic, `signoff sim signoff/mekvane.toml cmp --samples 0`, present comparator:
+`cmp` bench, schematic, `signoff sim signoff/mekvane.toml cmp --samples 0` on commit 8b0d56d, present comparator:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -104,7 +104,7 @@ At slow_cold the four wrong decisions are the 5 mV differences at 1.65 V, above 
 | StrongARM inputs 8u/0.5u, bleed 12u/6u (about 5 uA), resistors 131 um | +3.3 | +10.6 | -29.0 |
 | StrongARM inputs 8u/0.5u, bleed 24u/6u (about 10 uA), resistors 110 um | +14.4 | | |
 
-The figure is `range_least_pre_mv`. The smaller StrongARM pair cuts the capacitance on `pre_p` and `pre_n`, and a larger bleed keeps the starved diode's transconductance up, which shortens the load nodes' recovery. More mirror gate area on the load nodes slows them, which outweighs the faster output node. At slow_cold the 5 mV differences at 1.65 V stay wrong with every variant, because that level lies above the knee.
+The figure is `range_least_pre_mv`, from the bench for the present cell and from comparator 6 alone for the variants. The smaller StrongARM pair cuts the capacitance on `pre_p` and `pre_n`, and a larger bleed keeps the starved diode's transconductance up, which shortens the load nodes' recovery. More mirror gate area on the load nodes slows them, which outweighs the faster output node. At slow_cold the 5 mV differences at 1.65 V stay wrong with every variant, because that level lies above the knee.
 
 ## Open points
 
