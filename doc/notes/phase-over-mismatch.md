@@ -105,4 +105,4 @@ The PTAT offset current that `xqvp` takes through the 13 kohm `xrva` is an npn13
 
 ## The split modulator in the channel
 
-The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) was drawn in `layout/vm.py` and passed its configuration (DRC, LVS, `gm_spread` 2.35, 3.09 and 1.92% at tt, slow_cold and fast_hot). On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). Two things kept it out of the cell. The extracted netlist that the channel's benches simulate merges the four Nx=1 units of each small device back into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the extracted channel draws one area per small device, as before. And in the clean-clone CI run on commit feeba2a, which had the split cell, `cal` at slow_cold ended at code 12 with 1.30 dB of imbalance, against 0.33 dB before. Its second strobe, with the Q reading 124 mV above the I reading (515 against 391 mV), was decided the wrong way. The comparator's input stage at 2.3 V is the suspect, since the `cmp` bench at the crossed corners already showed its offset growing at high input levels. The split returns once the comparator decides right over the whole range of readings.
+The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) was drawn in `layout/vm.py` and passed its configuration (DRC, LVS, `gm_spread` 2.35, 3.09 and 1.92% at tt, slow_cold and fast_hot). On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). Two things kept it out of the cell. The extracted netlist that the channel's benches simulate merges the four Nx=1 units of each small device back into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the extracted channel draws one area per small device, as before. And in the clean-clone CI run on commit feeba2a, which had the split cell, `cal` at slow_cold ended at code 12 with 1.30 dB of imbalance, against 0.33 dB before. Its second strobe, with the Q reading 124 mV above the I reading (515 against 391 mV), was decided the wrong way. A rerun of that case (`doc/notes/comparator-range.md`) shows that the old comparator's preamplifier had not recovered from the tracked reading's swing 25 ns before the strobe, and that the input stage keeps its gain up to 1.6 V at slow_cold, above the 1.38 V that the reading puts there. With the present comparator the split cell ends at code 8 at slow_cold (0.339 dB), but over the five samples at tt sample 3 missed the row at 0.573 dB on one wrong first decision, taken while the Q buffer still moved after its hold's pedestal. The split returns once the readout decides right in every sample with it.
