@@ -62,7 +62,7 @@ The trim span is the specification's row on the model's figure. Here it is taken
 
 At ss_cold_high `trimstep` did not finish within its 30 minutes, while CI shared the cores, and was stopped by signoff before its last case (the ripple in state 2). Its figures in the table were read from the lines that its log had printed by then, and its trim span and steps were computed from the printed gain of each trim code.
 
-The `cmp` bench ramps each comparator input across the other at 1.0, 1.35 and 1.75 V behind 1 kohm and prints the worst of the three. At ff_hot_low the 1.75 V level gives 1.87 mV of offset and 3.18 mV of hysteresis, because the preamplifier's pair loses its headroom at 2.3 V with its inputs that high; the other two levels give 0.37 mV and 0.13 mV. The detector's buffered readings at that corner lie between 0.86 and 1.22 V (`det`, `rest_rd` and `top_rd`), so the channel never puts the comparator at 1.75 V there, but the bench's worst figure is reported as it stands. These figures are of the comparator with 60u/4u preamplifier loads. With the present loads (30u/2u and a bleed, `doc/notes/comparator-overdrive.md`) the 1.75 V level at ff_hot_low gave 2.25 mV of offset and 3.93 mV of hysteresis in a hand run of the `cmp` bench (`doc/notes/comparator-range.md`); the table was not rerun.
+The `cmp` bench ramps each comparator input across the other at 1.0, 1.35 and 1.75 V behind 1 kohm and prints the worst of the three. At ff_hot_low the 1.75 V level gives 1.87 mV of offset and 3.18 mV of hysteresis, because the preamplifier's pair loses its headroom at 2.3 V with its inputs that high; the other two levels give 0.37 mV and 0.13 mV. The detector's buffered readings at that corner lie between 0.86 and 1.22 V (`det`, `rest_rd` and `top_rd`), so the channel never puts the comparator at 1.75 V there, but the bench's worst figure is reported as it stands. These figures are of the comparator with 60u/4u preamplifier loads. With the present loads (30u/2u and a bleed, `doc/notes/comparator-overdrive.md`) the 1.75 V level at ff_hot_low gave 2.25 mV of offset and 3.93 mV of hysteresis in a run of the `cmp` bench through the crossed-corner configuration on commit 63d84bb (`doc/notes/comparator-range.md`); the table was not rerun.
 
 ## Failures
 
