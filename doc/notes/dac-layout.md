@@ -137,7 +137,7 @@ The extracted netlist holds 292 devices where the schematic holds 72. Magic extr
 
 `cal` at tt was then run twice side by side on commit 242854f (`signoff sim ... cal --corner tt --samples 0 -j 1`, one thread each, with two more runs on the machine): 27.1 minutes with the extracted DAC against 12.8 minutes with the schematic. A clean-clone CI run took 57 minutes with the schematic DAC, most of it `cal` and then `function` in turn, so with the extracted DAC it would come close to 110 minutes, against a target of 100 and a hard limit of 120. The channel therefore keeps the schematic DAC with its estimated wire loads, and `signoff/dac.toml` compares the layout with the schematic less those loads (`build/lvs/dac.sp`, made by `make layout`). The extraction shows the estimates to be low: the switch gates `b*` and `n*` carry 90 to 116 fF against 3 to 8 fF in the schematic, and the unit nodes `sa*` and `sb*` 45 to 132 fF against 3 to 18 fF. A floorplan with shorter tracks and fewer, wider switch fingers would cut both the capacitance and the device count.
 
-The channel therefore kept the schematic DAC for a while. It now simulates the extraction with its parallel fingers folded: `layout/merge.tcl` reads Magic's netlist (`signoff extract signoff/dac.toml dac`) and writes `build/pex/dac.spice`, which `signoff/mekvane.toml` names as the cell's `extracted` netlist, so signoff still compares it with the schematic and with Magic's capacitance. Fingers with the same four nets (drain and source either way round), model and size become one device with `m` set to their count and the mean of their junction areas, which the kit's PSP model scales back exactly, and whose mismatch the kit divides by the square root of `m` as it does for separate fingers. Fingers whose four terminals all sit on one net are the shorted dummies, which carry nothing, and are dropped. Every capacitance is written unchanged. The netlist falls from 292 to 74 devices (182 fingers merged, 36 dummies dropped).
+The channel therefore kept the schematic DAC for a while. It now simulates the extraction with its parallel fingers folded: `layout/merge.tcl` reads Magic's netlist (`signoff extract signoff/dac.toml dac`) and writes `build/pex/dac.spice`, which `signoff/mekvane.toml` names as the cell's `extracted` netlist, so signoff still compares it with the schematic and with Magic's capacitance. Fingers with the same four nets (drain and source either way round), model and size become one device with `m` set to their count and the mean of their junction areas, which the kit's PSP model scales back exactly, and the kit divides their threshold and mobility mismatch by the square root of `m`, as separate fingers would average it. Its width and length mismatch (4 nm and 2 nm sigma) is drawn once for the folded device, a small pessimism for the 0.13 um switch fingers. Fingers whose four terminals all sit on one net are the shorted dummies, which carry nothing, and are dropped. Every capacitance is written unchanged. The netlist falls from 292 to 74 devices (182 fingers merged, 36 dummies dropped).
 
 `cal` at tt with the folded DAC took 13.9 minutes (`signoff sim ... cal --corner tt --samples 0` on commit 19f4887, one thread, on a loaded machine), against 12.8 minutes with the schematic, and ended at code 7 with 0.097 dB of imbalance (0.059 dB with the schematic DAC). `states` at tt gave 2.66 deg, 0.494 dB and +1.01 dB of rms phase, rms gain and average gain against 2.80 deg, 0.508 dB and +0.93 dB with the schematic DAC (commits 19f4887 and f84dfd4, `signoff sim ... states --corner tt --samples 0`, run one after the other).
 
