@@ -47,7 +47,7 @@ Rows that are not met, and every part not built yet, are listed in `signoff/pend
 
 ### Calibration readout
 
-`cal` prints each line of the readout budget (0.1 dB in all). In the `signoff sim` run on commit 7550270 (schematic, `vm` extracted), at tt the largest change of a held reading across a strobe is 0.30 mV, the I reading drifts by 0.67 mV over the search, and the 10 MHz ripple on the tracked detector output before the first hold is 0.56 mV (1.05 mV at slow_cold). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). Each trim step moves the output common mode by about 90 mV, which the squarer's AC-coupled bases used to pass on to the detector output, so the tracked reading still moved by 0.92 dB (tt) and 2.57 dB (slow_cold) in the last 5 ns before a Q hold. The squarer bases now sit on emitter followers and the track buffer takes its gate line from a quiet copy of the reference current: the settling line reads 0.019 dB at tt, 0.058 dB at slow_cold and 0.011 dB at fast_hot (`signoff sim ... cal --samples 0` on commits e77d3ba and a2e0f4b, schematic DAC), at 0.07 dB less output level, so slow_cold still misses the 0.03 dB line (`readout_settling` in `signoff/pending`, `doc/notes/readout-settling.md`). The comparator's preamplifier has 30u/2u loads with a 3 uA bleed in each diode, so it no longer carries an overdriven strobe into the next one (`doc/notes/comparator-overdrive.md`). `cal` also prints the comparator's inputs and the preamplifier output at each strobe, and counts the decisions that disagree with the sign of the buffered difference (`wrong_decisions`); `doc/notes/comparator-range.md` covers the input range.
+`cal` prints each line of the readout budget (0.1 dB in all). In the `signoff sim` run on commit 7550270 (schematic, `vm` extracted), at tt the largest change of a held reading across a strobe is 0.30 mV, the I reading drifts by 0.67 mV over the search, and the 10 MHz ripple on the tracked detector output before the first hold is 0.56 mV (1.05 mV at slow_cold). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). Each trim step moves the output common mode by about 90 mV, which the squarer's AC-coupled bases used to pass on to the detector output, so the tracked reading still moved by 0.92 dB (tt) and 2.57 dB (slow_cold) in the last 5 ns before a Q hold. The squarer bases now sit on emitter followers and the track buffer takes its gate line from a quiet copy of the reference current: the settling line reads 0.023 dB at tt, 0.057 dB at slow_cold and 0.013 dB at fast_hot, and 0.011 to 0.044 dB over the five samples at tt (clean-clone run on 6865c25, DAC extracted), at 0.07 dB less output level (`states` at tt on commit a79df85 against the change), so slow_cold still misses the 0.03 dB line (`readout_settling` in `signoff/pending`, `doc/notes/readout-settling.md`). The comparator's preamplifier has 30u/2u loads with a 3 uA bleed in each diode, so it no longer carries an overdriven strobe into the next one (`doc/notes/comparator-overdrive.md`). `cal` also prints the comparator's inputs and the preamplifier output at each strobe, and counts the decisions that disagree with the sign of the buffered difference (`wrong_decisions`); `doc/notes/comparator-range.md` covers the input range.
 
 `make cal-ripple` runs `cal` at tt with the 10 MHz ripple's phase at the I hold set to 0 and to 90 degrees (run of 2026-12-20 on commit d6b0e4d's cells, schematic with the extracted modulator):
 

@@ -139,7 +139,7 @@ The `det` bench was not run at slow_cold or fast_hot with the new cell.
 
 ## What is left
 
-The settling line is met at tt and fast_hot but not at slow_cold, where the first trial step (code 8 to 12, up by 1.6 dB) leaves 0.053 dB. There `tr` rises by about 180 mV within 10 ns, overshoots its final level by about 3 mV at 258 ns and is still falling at the hold (263.8 ns). The channel run at slow_cold on the same path (8, 12, 10, 9) gives 0.006, 0.016, 0.012 and 0.006 dB with the same readings (537 mV at code 12), and its `tr` overshoots by only 1 mV. The extra in `cal` therefore comes from what the channel run leaves out (the switch from state 0 two clocks earlier, the 10 MHz ripple on `vddl`, the logic's own edges), and it has not been separated. Replays of `cal`'s own outputs (`rfout_p` and `rfout_n` saved in a copy of the `cal` deck), with and without their common mode, would separate the RF level from the detector.
+The settling line is met at tt and fast_hot but not at slow_cold, where the first trial step (code 8 to 12, up by 1.6 dB) leaves 0.053 dB (`cal` on commit a2e0f4b; 0.057 dB in the clean-clone run on 6865c25, with the DAC extracted, where the five samples at tt read 0.011 to 0.044 dB). There `tr` rises by about 180 mV within 10 ns, overshoots its final level by about 3 mV at 258 ns and is still falling at the hold (263.8 ns). The channel run at slow_cold on the same path (8, 12, 10, 9) gives 0.006, 0.016, 0.012 and 0.006 dB with the same readings (537 mV at code 12), and its `tr` overshoots by only 1 mV. The extra in `cal` therefore comes from what the channel run leaves out (the switch from state 0 two clocks earlier, the 10 MHz ripple on `vddl`, the logic's own edges), and it has not been separated. Replays of `cal`'s own outputs (`rfout_p` and `rfout_n` saved in a copy of the `cal` deck), with and without their common mode, would separate the RF level from the detector.
 
 The new cell adds nine `npn13G2` instances. Their area mismatch moves the squarer's current and with it the scale of the reading (the replica follows the bases, so the rest level of `x` does not move with them), and the quiet line's current moves the track buffer's offset by the same amount for both holds. No mismatch samples of `cal` or `det` were run with the new cell.
 

@@ -16,7 +16,7 @@ Each hold is 1 pF of cap_cmim behind an `sg13_hv_nmos` switch. The switch gate s
 
 Each hold drives an `sg13_lv_pmos` source follower of 120 um2 at 80 uA in its own well, whose output (`rd_i`, `rd_q`) is what the comparator sees. The followers' sources are long `sg13_hv_pmos` devices at low overdrive, so that their current mismatch moves the outputs by little.
 
-The comparator's preamplifier is an `sg13_lv_nmos` pair of 300 um2 a side on `vdd`, because the buffered readings lie between 0.9 and 1.8 V. Its tail current comes from the detector (`nbias`), and PMOS diodes and mirrors (30u/2u) fold each side into a 38 kohm resistor to `vss`, which sets the StrongARM's input level near 0.85 V with a gain of 10 to 13. Each diode carries a bleed of about 3 uA, so that neither turns off at full overdrive (see the note "Comparator preamplifier remembering an overdrive"). The StrongARM and its latch are unchanged on `vddl`.
+The comparator's preamplifier is an `sg13_lv_nmos` pair of 300 um2 a side on `vdd`, because the buffered readings lie between 0.9 and 1.8 V (the design range; at the strobes of the clean-clone run on 6865c25 the highest input was 1.49 V, in tt sample 1). Its tail current comes from the detector (`nbias`), and PMOS diodes and mirrors (30u/2u) fold each side into a 38 kohm resistor to `vss`, which sets the StrongARM's input level near 0.85 V with a gain of 10 to 13. Each diode carries a bleed of about 3 uA, so that neither turns off at full overdrive (see the note "Comparator preamplifier remembering an overdrive"). The StrongARM and its latch are unchanged on `vddl`.
 
 | Pin | Cell | Function |
 |---|---|---|
