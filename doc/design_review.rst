@@ -63,7 +63,7 @@ Findings on the plan
    * - 10
      - With no tone the comparator's offset decides all four bits alike, the code ends at 0 or 15 and ``cal_done`` rises with nothing flagged.
      - degrades margin
-     - ``cal_sat`` is raised with ``cal_done`` when the final code is 0 or 15.
+     - ``cal_sat`` is raised with ``cal_done`` when the final code is 0 or 15, an imbalance beyond the trim range. With no tone the decisions rest on the readout's offset and noise, so ``cal_sat`` is not assured.
      - Not covered yet: the logic bench with no tone and with a 4 dB imbalance is not built (pending).
 
 Findings of the second review

@@ -102,7 +102,7 @@ The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Mag
 | `rst_n` | in | vddl | low holds reset; calibration starts at its release |
 | `state[3:0]` | in | vddl | phase state, 22.5 degrees a step, taken on the rising clock edge |
 | `cal_done` | out | vddl | high once the trim is final |
-| `cal_sat` | out | vddl | the trim ended at code 0 or 15 (imbalance out of range or no tone) |
+| `cal_sat` | out | vddl | the trim ended at code 0 or 15 (imbalance beyond the trim range). With no tone the decisions rest on the readout's offset and noise, so `cal_sat` is not assured |
 | `trim[3:0]` | out | vddl | trim code, read back for test |
 
 `rst_n` must stay low until at least 2 us after vdd has entered the range 2.3 to 2.7 V and stays within it, so that the bias has settled and the calibration runs at the supply that the channel will see. The calibration does not wait for the bias.

@@ -28,7 +28,7 @@ The level shifter reference `ib_ls` is the PTAT excess of a six-finger leg over 
 
 ### Switch gate rail
 
-`vsw` feeds the switch gate drivers of both DACs and of the trim, so the ripple of `vddl` reaches no switch gate. Ten PTAT fingers (32 uA) flow through an rppd resistor into a VBE multiplier of 1.19 VBE (`xqra`, `xrma`, `xrmb`). The PTAT drop cancels the multiplier's temperature coefficient near 1.2 V, and because the PTAT current is set by the core's own rppd resistor, the drop does not move with the sheet resistance. A pmos source follower (`xmfol`, 32 times its replica `xmrep`) under a 103 uA pmos source buffers the reference without a loop. No current is taken from another on the way, so mismatch moves the rail by tens of millivolts only, where a first version that subtracted mirror currents lost hundreds (`doc/notes/switch-gate-rail-mismatch.md`). The rail lies at 1.187 to 1.210 V over the three corners at -40, 27 and 85 C, and at 1.171 to 1.220 V over twelve mismatch seeds at tt (operating points of the bias with the start-up bench's loads, schematic), below the 1.32 V that the lv devices allow. A state switch that changes every gate of both DACs pulls it down by 45 mV, and it is back within 8 mV 19 ns later.
+`vsw` feeds the switch gate drivers of both DACs and of the trim, so the ripple of `vddl` reaches no switch gate. Ten PTAT fingers (32 uA) flow through an rppd resistor into a VBE multiplier of 1.19 VBE (`xqra`, `xrma`, `xrmb`). The PTAT drop cancels the multiplier's temperature coefficient near 1.2 V, and because the PTAT current is set by the core's own rppd resistor, the drop does not move with the sheet resistance. A pmos source follower (`xmfol`, 32 times its replica `xmrep`) under a 103 uA pmos source buffers the reference without a loop. No current is taken from another on the way, so mismatch moves the rail by tens of millivolts only, where a first version that subtracted mirror currents lost hundreds (`doc/notes/switch-gate-rail-mismatch.md`). The rail lies at 1.187 to 1.210 V over the three corners at -40, 27 and 85 C, and at 1.171 to 1.220 V over twelve mismatch seeds at tt (operating points of the bias with the start-up bench's loads, schematic), below the 1.32 V that the lv gates allow. A state switch that changes every gate of both DACs pulls it down by 45 mV, and it is back within 8 mV 19 ns later.
 
 The cell has 90 MOS instances.
 

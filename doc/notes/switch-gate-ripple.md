@@ -18,7 +18,7 @@ The bias makes a switch gate rail `vsw` of its own. A PTAT current of ten finger
 | slow_cold process and supply | 1.202 V | 1.207 V | 1.210 V |
 | fast_hot process and supply | 1.187 V | 1.188 V | 1.188 V |
 
-Over twelve mismatch seeds of the same deck at tt the rail lay between 1.171 and 1.220 V. The rail stays below 1.32 V at every corner, so the lv drivers and switches stay within their ratings.
+Over twelve mismatch seeds of the same deck at tt the rail lay between 1.171 and 1.220 V. The rail stays below 1.32 V at every corner, so the switch gates stay within the lv rating. The rail bounds the gates only. The dump cascodes' gates sit at 0.8 vdd, so each DAC's dump node sits a VGS below that. At 2.7 V a DAC at code 31, which dumps no current, has its dump node at 1.40 V with tt devices at 27 C, 1.30 V with the slow_cold devices at -40 C and 1.49 V with the fast_hot devices at 85 C, and at code 22 (state 2) at 1.20 V with tt devices (operating points of `channel_core` with `vm` and `dac` extracted, a scratch run through `signoff sim` on commit d66881d). An off lv dump switch, whose gate is at 0, has that node across gate and drain, and the lv dump keepers have it across drain and source, so at a 2.7 V supply both see more than 1.32 V in both DACs with tt and fast_hot devices.
 
 | 10 MHz amplitude ripple, peak to peak (tt, schematic) | State 0 | State 2 |
 |---|---|---|
