@@ -86,8 +86,13 @@ set ripple [expr {1e3 * [meas::ripple $times $wave($tracked) 10e6 [expr {$hold_i
 set gate [meas::vector $data v(xch.xcore.iref_i)]
 set moved [expr {1e3 * abs([meas::at $times $gate $bench::release] - [meas::at $times $gate $end])}]
 
-# small-signal balance at the code found and at the reset code
-set trimmed [bench::balance cal.trimmed $code 1]
+# small-signal balance at the code found and at the reset code, and the balance
+# of the same code at the calibration tone in short transients of each path
+set gains [bench::balance_gains cal.trimmed $code 1]
+set trimmed [expr {abs([meas::cdb [lindex $gains 1]] - [meas::cdb [lindex $gains 0]])}]
+set tone_i [bench::tone_level cal.tone.0 0 $code 1]
+set tone_q [bench::tone_level cal.tone.4 4 $code 1]
+lassign [meas::balance_split $tone_i $tone_q {*}$gains] split tone_db small_db
 set untrimmed [bench::balance cal.untrimmed 8 1]
 set lines [bench::core_deck "cal drive" [bench::controls 2 $code 1] [bench::ac_source]]
 lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "op" "ac lin 1 9.5e9 9.5e9"
@@ -119,6 +124,9 @@ puts [meas::figure drive_imbalance_db $drive_db]
 puts [meas::figure cal_time_ns [expr {($done - $bench::release) * 1e9}]]
 puts [meas::figure imbalance_db $trimmed]
 puts [meas::figure untrimmed_imbalance_db $untrimmed]
+puts [meas::figure tone_balance_db $tone_db]
+puts [meas::figure small_balance_db $small_db]
+puts [meas::figure balance_split_db $split]
 puts [meas::figure min_reading_mv [expr {1e3 * $smaller}]]
 puts [meas::figure wrong_decisions $wrong]
 puts [meas::figure rest_input_v [lindex $wave($read_i) 0]]

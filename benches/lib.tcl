@@ -219,15 +219,19 @@ proc bench::state_table {tag trim half fstart fstop points} {
   return [meas::make_table $rows]
 }
 
-# output tone of one state in a short transient at the calibration tone
+# output tone of one state in a short transient at the calibration tone. Trap
+# warps 9.5 ghz upwards by 3% at a 10 ps step, and the filter's i branch loses
+# level with frequency where its q branch does not, so a 2 ps step holds the
+# warp to 0.1% and the i/q ratio within about 0.01 db of ac. The level is
+# settled within 0.005 db after 1 ns.
 proc bench::tone_level {tag state trim half} {
   variable f0; variable tone_dbm
   set lines [core_deck "$tag tone" [controls $state $trim $half] [tone_source $tone_dbm $f0]]
-  lappend lines ".option method=gear" ".control" "set wr_singlescale" "set wr_vecnames"
-  lappend lines "tran 5p 4n 0 5p" "let vo = v(rfout_p) - v(rfout_n)" "wrdata $tag.txt vo" ".endc"
+  lappend lines ".option method=trap" ".control" "set wr_singlescale" "set wr_vecnames"
+  lappend lines "tran 2p 2.5n 0 2p" "let vo = v(rfout_p) - v(rfout_n)" "wrdata $tag.txt vo" ".endc"
   run $tag $lines
   set data [data $tag.txt]
-  return [lindex [meas::tone [meas::vector $data time] [meas::vector $data vo] $f0 2.9e-9 4e-9] 0]
+  return [lindex [meas::tone [meas::vector $data time] [meas::vector $data vo] $f0 1.4e-9 2.5e-9] 0]
 }
 
 # trim search by output tone, as the loop makes it: q at half a step below each trial code against i
@@ -407,10 +411,14 @@ proc bench::state_gain {tag state trim half f} {
   return [lrange [lindex [gain_rows $state [data $tag.txt]] 0] 2 3]
 }
 
+# complex gains of states 0 and 4 at 9.5 ghz for a trim code
+proc bench::balance_gains {tag trim half} {
+  variable f0
+  return [list [state_gain $tag.0 0 $trim $half $f0] [state_gain $tag.4 4 $trim $half $f0]]
+}
+
 # |20 log10 |g4 / g0|| at 9.5 ghz for a trim code
 proc bench::balance {tag trim half} {
-  variable f0
-  set g0 [state_gain $tag.0 0 $trim $half $f0]
-  set g4 [state_gain $tag.4 4 $trim $half $f0]
+  lassign [balance_gains $tag $trim $half] g0 g4
   return [expr {abs([meas::cdb $g4] - [meas::cdb $g0])}]
 }

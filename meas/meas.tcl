@@ -431,6 +431,33 @@ proc meas::imbalance {table frequency} {
     return [expr {abs([lindex $levels 4] - [lindex $levels 0])}]
 }
 
+# the balance that a trim sets at the calibration tone against the balance it
+# leaves at small signal: tone amplitudes and complex small-signal gains of the
+# i path (state 0) and the q path (state 4), each q over i in db
+proc meas::balance_split {tone_i tone_q gain_i gain_q} {
+    set levels {}
+    foreach what {"i tone" "q tone"} value [list $tone_i $tone_q] {
+        set value [require_number balance_split $what $value]
+        if {$value <= 0} {
+            fail balance_split "$what amplitude must be positive, got [show $value]"
+        }
+        lappend levels $value
+    }
+    foreach what {"i gain" "q gain"} value [list $gain_i $gain_q] {
+        if {[llength $value] != 2} {
+            fail balance_split "$what must be a complex {re im} pair: '$value'"
+        }
+        foreach part $value { require_number balance_split $what $part }
+        if {[cmag $value] == 0} {
+            fail balance_split "$what is zero"
+        }
+    }
+    lassign $levels tone_i tone_q
+    set tone_db [expr {20 * log10($tone_q / $tone_i)}]
+    set small_db [expr {[cdb $gain_q] - [cdb $gain_i]}]
+    return [list [expr {abs($tone_db - $small_db)}] $tone_db $small_db]
+}
+
 # largest moves of each state between two tables, such as two supply voltages
 proc meas::state_shift {table_a table_b frequency} {
     set phase 0.0

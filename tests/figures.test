@@ -149,6 +149,40 @@ namespace eval figures {
         meas::state_shift $ideal $doubled 9.5e9
     } -match within -result {{22.5 1e-9} {0 1e-12}}
 
+    # q reads 1 dB below i at the tone (0.891251 against 1) and lies 1.5 dB
+    # below it at small signal (0.841395 j against 1), so the trim that
+    # balanced the tone leaves 0.5 dB; a tone ratio taken i over q would give
+    # 2.5 dB, and amplitudes read as powers 1.5 dB
+    test figures-5.1 {balance split, known answer} -body {
+        meas::balance_split 1.0 0.891251 {1 0} {0 0.841395}
+    } -match within -result {{0.5 1e-5} {-1 1e-5} {-1.5 1e-5}}
+
+    # q 6.02 dB above i at the tone, balanced at small signal: a doubled
+    # amplitude is a whole 6 dB of split
+    test figures-5.2 {balance split, doubled tone} -body {
+        lindex [meas::balance_split 0.05 0.1 {0.3 0.4} {-0.4 0.3}] 0
+    } -match within -result [list [list [expr {20 * log10(2)}] 1e-9]]
+
+    test figures-5.3 {balance split, i and q swapped} -body {
+        meas::balance_split 0.891251 1.0 {0 0.841395} {1 0}
+    } -match within -result {{0.5 1e-5} {1 1e-5} {1.5 1e-5}}
+
+    test figures-5.4 {balance split, missing tone} -body {
+        meas::balance_split {} 0.9 {1 0} {0 1}
+    } -returnCodes error -result {meas::balance_split: i tone is not a finite number: ''}
+
+    test figures-5.5 {balance split, tone of zero} -body {
+        meas::balance_split 1.0 0 {1 0} {0 1}
+    } -returnCodes error -result {meas::balance_split: q tone amplitude must be positive, got 0}
+
+    test figures-5.6 {balance split, garbled gain} -body {
+        meas::balance_split 1.0 0.9 {1 0} {0 x}
+    } -returnCodes error -result {meas::balance_split: q gain is not a finite number: 'x'}
+
+    test figures-5.7 {balance split, gain with one part} -body {
+        meas::balance_split 1.0 0.9 {1} {0 1}
+    } -returnCodes error -result {meas::balance_split: i gain must be a complex {re im} pair: '1'}
+
     test figures-4.1 {figure line} -body {
         list [meas::figure rms_phase_deg [meas::rms_phase $ideal 9.5e9]] [meas::figure imbalance_db 3] \
              [meas::figure avg_gain_db -1.25e-7]

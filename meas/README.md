@@ -34,6 +34,7 @@ A state table holds one line `state freq_hz re im` for each state and frequency,
 | `meas::rms_gain table f` | rms over the 16 states of the level less the mean level, in dB |
 | `meas::avg_gain table f` | mean of the 16 levels, in dB |
 | `meas::imbalance table f` | magnitude of the level of state 4 less that of state 0, in dB |
+| `meas::balance_split tone_i tone_q gain_i gain_q` | `{split_db tone_db small_db}`: the q over i level in dB at the calibration tone (amplitudes of states 0 and 4) and at small signal (complex gains), and the magnitude of their difference |
 | `meas::state_shift table_a table_b f` | `{phase_deg gain_db}`, the largest move of any state between two tables |
 | `meas::step_error phases` | largest error of the 16 steps from state k to state k + 1 (15 to 0 included) against 22.5 degrees |
 | `meas::worst table command fmin fmax` | largest value of `command table f` over the table's frequencies in the band |

@@ -10,4 +10,4 @@ The sequence ran with `.option method=gear` and a 10 ps step limit, about ten po
 
 ## Fix
 
-Every transient of `trimstep` runs trap with a 10 ps limit, and a level is compared only with one of the same settings. Note that `bench::tone_level` runs gear at 5 ps and reads about 0.16 dB low. Its I and Q levels lose the same amount, so a trim search that compares them is not affected.
+Every transient of `trimstep` runs trap with a 10 ps limit, and a level is compared only with one of the same settings. The I and Q paths do not lose the same amount, so a comparison of the two needs a finer step (see the note on tone levels and the integration step).
