@@ -17,8 +17,9 @@ LAYOUT_PNG = $(LAYOUT_CELLS:%=doc/%-layout.png)
 # channel's simulations of the schematic use
 LVS_NETLISTS = $(LAYOUT_CELLS:%=build/lvs/%.sp)
 
-# the dac's extraction with its parallel fingers folded, which the channel simulates
-PEX_NETLISTS = build/pex/dac.spice
+# the extractions that the channel simulates: the dac's with its parallel
+# fingers folded, the modulator's with its npn13G2 units as drawn
+PEX_NETLISTS = build/pex/dac.spice build/pex/vm.spice
 
 .PHONY: all rtl layout layout-png sim check signoff test cal-ripple crossed clean
 
@@ -36,10 +37,15 @@ build/lvs/%.sp: cells/%.sp
 	mkdir -p $(dir $@)
 	grep -v '^cw_' $< > $@
 
-build/pex/%.spice: build/gds/%.gds build/lvs/%.sp layout/merge.tcl
+build/pex/dac.spice: build/gds/dac.gds build/lvs/dac.sp layout/merge.tcl
 	mkdir -p $(dir $@)
-	$(SIGNOFF) extract signoff/$*.toml $*
-	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@
+	$(SIGNOFF) extract signoff/dac.toml dac
+	$(TCLSH) layout/merge.tcl build/extracted/dac.spice $@
+
+build/pex/vm.spice: build/gds/vm.gds build/lvs/vm.sp layout/units.tcl
+	mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/vm.toml vm
+	$(TCLSH) layout/units.tcl build/extracted/vm.spice build/gds/vm.units $@
 
 build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)

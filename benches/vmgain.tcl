@@ -16,8 +16,8 @@ foreach code {12 22 29 31} {
   lappend lines "iia ti_a 0 $half" "iib ti_b 0 $half" "iqa tq_a 0 0" "iqb tq_b 0 0" "ida di_a 0 $spare" "idb di_b 0 $spare"
   lappend lines "idqa dq_a 0 [expr {31 * $unit / 2}]" "idqb dq_b 0 [expr {31 * $unit / 2}]"
   lappend lines "vpi pi 0 {vdd-0.4}" "vni ni 0 {vdd-0.8}" "vpq pq 0 {vdd-0.4}" "vnq nq 0 {vdd-0.8}"
-  lappend lines "xlp vdd ldp ind l=0.3n" "xln vdd ldn ind l=0.3n" "rload outp outn 100"
-  lappend lines "xvm ip in qp qn outp outn ldp ldn ti_a ti_b tq_a tq_b di_a di_b dq_a dq_b pi ni pq nq vdd 0 vm"
+  lappend lines "xlp vdd outp ind l=3n" "xln vdd outn ind l=3n" "rload outp outn 100"
+  lappend lines "xvm ip in qp qn outp outn vdd vdd ti_a ti_b tq_a tq_b di_a di_b dq_a dq_b pi ni pq nq vdd 0 vm"
   lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "op" "ac lin 1 9.5e9 9.5e9" "let vo = v(outp) - v(outn)" "wrdata vmgain.$code.txt vo" ".endc"
   bench::run vmgain.$code $lines
   set vo [lindex [meas::vector [bench::data vmgain.$code.txt] vo] 0]

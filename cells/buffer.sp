@@ -33,8 +33,8 @@ xrd2 vcas vss vss rppd w=1u l=79.53u   $ 20.6 kohm, 100 ua divider
 xcc vcas vss cap_cmim w=26u l=26u   $ 1 pf
 
 * loads
-xrc1 vdd k1 vss rppd w=4u l=2.35u   $ 170 ohm, sets the gain into the filter
-xrc2 vdd k2 vss rppd w=4u l=2.35u   $ as xrc1
+xrc1 vdd k1 vss rppd w=4u l=2.01u   $ 148 ohm, sets the drive into the filter and so the modulator's compression at the calibration tone
+xrc2 vdd k2 vss rppd w=4u l=2.01u   $ as xrc1
 
 * emitter followers with replica-biased sinks
 xq5 vdd k1 outp vss npn13G2 Nx=4   $ 2.3 ma

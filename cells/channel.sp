@@ -17,9 +17,9 @@ xctrl clk rst_n state3 state2 state1 state0 decision
 * rf path
 xbuf rfin_p rfin_n bo_p bo_n ib_buf vdd vss buffer
 xqaf bo_p bo_n ip in qp qn vbl vss qaf
-xvm ip in qp qn rfout_p rfout_n ldp ldn ti_a ti_b tq_a tq_b di_a di_b dq_a dq_b pi ni pq nq vdd vss vm
-xlp vdd ldp ind l=0.3n   $ shunt peaking of the 300 ohm loads against the collector capacitance
-xln vdd ldn ind l=0.3n   $ as xlp
+xvm ip in qp qn rfout_p rfout_n vdd vdd ti_a ti_b tq_a tq_b di_a di_b dq_a dq_b pi ni pq nq vdd vss vm
+xlp vdd rfout_p ind l=3n   $ tank with the collector capacitance near 9.5 ghz, carries the quads' dc
+xln vdd rfout_n ind l=3n   $ as xlp
 
 * tail currents and signs
 xdaci ti_a ti_b di_a di_b iref_i i_code4 i_code3 i_code2 i_code1 i_code0 i_zero vdd vsw vss dac

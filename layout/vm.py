@@ -9,40 +9,47 @@ TEXT_PURPOSE = 25
 
 # floorplan, um; u is the distance from the mirror axis, x = side * u
 ROW = 7.5
-REAL_U = 10.5
-DUMMY_U = 31.5
-TRACK_STEP = 2.8
-RAIL = (9.125, 10.5)
+DOUBLET_ROWS = 8
+REAL_U = 12.4
+DUMMY_U = 37.2
+RAIL = (11.025, 12.4)
+CAP_INNER = DUMMY_U + RAIL[1] + 1.6
 BOTTOM = -9.0
-TOP = 97.0
-DOUBLET_TOP = 5 * ROW + 2.65
-QUAD_BOTTOM = 6 * ROW - 1.9
-QUAD_TOP = 9 * ROW + 2.65
-OUTN_LINE = (74.0, 77.0)
-OUTP_LINE = (79.0, 82.0)
-LOAD_Y = 84.0
-VDD_LINE = (93.0, 96.0)
+TOP = 112.0
+TAIL_BAR = (-4.6, -3.2)
+FIRST = -1.9
+DOUBLET_TOP = (DOUBLET_ROWS - 1) * ROW + 2.65
+JOG = (DOUBLET_TOP + 0.45, DOUBLET_TOP + 1.85)
+QUAD_BOTTOM = DOUBLET_ROWS * ROW - 1.9
+QUAD_TOP = (DOUBLET_ROWS + 3) * ROW + 2.65
+OUTN_LINE = (89.0, 92.0)
+OUTP_LINE = (94.0, 97.0)
+LOAD_Y = 99.0
+VDD_LINE = (108.0, 111.0)
 VSS_BAR = (-7.0, -5.0)
 STUB_EDGE = 4.7
 
-# device rows, bottom to top: (name, emitters, offset from the column centre, collector, base, emitter)
-ROWS = [
-    ("a1", 8, 0.0, "c_p", "in_p", "tail_a"),
-    ("b2", 8, 0.0, "c_n", "in_n", "tail_b"),
-    ("b1", 4, 4.2, "c_p", "in_p", "tail_b"),
-    ("a3", 4, -4.2, "c_n", "in_n", "tail_a"),
-    ("b3", 8, 0.0, "c_n", "in_n", "tail_b"),
-    ("a2", 8, 0.0, "c_p", "in_p", "tail_a"),
-    ("q1", 8, 0.0, "outp", "sign_p", "c_p"),
-    ("q3", 8, 0.0, "outn", "sign_p", "c_n"),
-    ("q4", 8, 0.0, "outp", "sign_n", "c_n"),
-    ("q2", 8, 0.0, "outn", "sign_n", "c_p"),
+# doublet units: (emitters, offset from the column centre, collector, base, emitter); an a row
+# holds a big unit and a small unit of pair a, a b row those of pair b, mirrored
+DOUBLET_UNITS = {
+    "a": [(4, 5.6, "c_p", "in_p", "tail_a"), (1, -5.6, "c_n", "in_n", "tail_a")],
+    "b": [(4, -5.6, "c_n", "in_n", "tail_b"), (1, 5.6, "c_p", "in_p", "tail_b")],
+}
+DOUBLET_PATTERN = "abbabaab"
+QUAD_ROWS = [
+    (8, 0.0, "outp", "sign_p", "c_p"),
+    (8, 0.0, "outn", "sign_p", "c_n"),
+    (8, 0.0, "outp", "sign_n", "c_n"),
+    (8, 0.0, "outn", "sign_n", "c_p"),
 ]
 
-# metal4 tracks over each column, from the outer side, with their widths; a small
-# device sits under the three tracks it needs, so no line runs beside its plates
-DOUBLET_TRACKS = [("in_p", 0.6), ("tail_b", 2.2), ("c_p", 1.4), ("c_n", 1.4), ("tail_a", 2.2), ("in_n", 0.6)]
-QUAD_TRACKS = [("sign_p", 0.6), ("sign_n", 0.6), ("c_p", 1.4), ("c_n", 1.4), ("outp", 2.2), ("outn", 2.2)]
+# metal4 tracks over each column: (net, width, offset from the column centre, outward positive).
+# Each unit lies under or beside the three tracks it needs, and a small unit reaches the
+# two it does not lie under on metal2. tail_a runs at both edges, joined below the column.
+DOUBLET_TRACKS = [("tail_a", 2.2, 8.4), ("in_p", 0.6, 5.6), ("c_p", 1.4, 2.8), ("tail_b", 2.2, 0.0),
+                  ("c_n", 1.4, -2.8), ("in_n", 0.6, -5.6), ("tail_a", 2.2, -8.4)]
+QUAD_TRACKS = [("sign_p", 0.6, 7.0), ("sign_n", 0.6, 4.2), ("c_p", 1.4, 1.4), ("c_n", 1.4, -1.4),
+               ("outp", 2.2, -4.2), ("outn", 2.2, -7.0)]
 
 # schematic names of each half; the dummy column swaps its own nets in
 NAMES = {
@@ -61,6 +68,8 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("vm")
 device_cells = {}
+drawn = set()
+units = []
 
 
 def layer(spec):
@@ -68,7 +77,13 @@ def layer(spec):
 
 
 def rect(spec, x1, y1, x2, y2):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    # two units of a row that share a net draw the same stack there once
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    key = (spec, round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+    if key in drawn:
+        return
+    drawn.add(key)
+    top.shapes(layer(spec)).insert(box)
 
 
 def label(spec, name, x, y):
@@ -140,12 +155,9 @@ class Half:
     def label(self, spec, name, u, y):
         label(spec, name, self.side * u, y)
 
-    def track_u(self, center, index):
-        return center + 2.5 * TRACK_STEP - TRACK_STEP * index
-
-    def track(self, center, tracks, index, y1, y2):
-        u, half = self.track_u(center, index), tracks[index][1] / 2
-        self.box(M4, u - half, y1, u + half, y2)
+    def track(self, center, entry, y1, y2):
+        _, width, offset = entry
+        self.box(M4, center + offset - width / 2, y1, center + offset + width / 2, y2)
 
     def npn(self, center, y, emitters):
         # the i half is the q half seen in a mirror
@@ -156,27 +168,38 @@ class Half:
     def device(self, center, offset, y, emitters, nets, tracks):
         middle = center + offset
         self.npn(middle, y, emitters)
+        units.append((*nets, emitters))
         strap = 1.85 * (emitters - 1) / 2 + 0.925
         ring = 1.85 * (emitters - 1) / 2 + 3.15
+        low, high = middle - strap, middle + strap
 
-        # collector strip strapped on metal2 for its current, cut high to stay clear of the emitter plate
-        self.box(M2, middle - strap, y + 1.245, middle + strap, y + 2.65)
-        self.via(VIA1, middle - strap + 0.05, y + 1.19, middle + strap - 0.05, y + 1.5)
+        # collector strip strapped on metal2 for its current, cut high to stay clear of the emitter plate;
+        # a single emitter's strip lies 0.2 um lower, so its cuts and strap come down with it
+        if emitters > 1:
+            self.box(M2, low, y + 1.245, high, y + 2.65)
+            self.via(VIA1, low + 0.05, y + 1.19, high - 0.05, y + 1.5)
+        else:
+            self.box(M2, low, y + 0.985, high, y + 2.65)
+            self.via(VIA1, low + 0.05, y + 0.975, high - 0.05, y + 1.285)
 
-        # each terminal meets its own track in one via stack
+        # each terminal meets its own track in one via stack, the nearest where a net has two
         collector, base, emitter = nets
-        names = [name for name, _ in tracks]
         for net, kind in ((collector, "c"), (base, "b"), (emitter, "e")):
-            index = names.index(net)
-            u, half = self.track_u(center, index), tracks[index][1] / 2
-            u1, u2 = max(u - half, middle - strap), min(u + half, middle + strap)
-            if u2 - u1 < 0.4:
-                raise ValueError("track %s misses the device at row %.1f" % (net, y))
+            u, width = min(((center + o, w) for n, w, o in tracks if n == net), key=lambda item: abs(item[0] - middle))
+            half = width / 2
+            reach_low, reach_high = low, high
+            if min(u + half, high) - max(u - half, low) < 0.4:
+                if kind == "b":
+                    raise ValueError("base track %s misses the device at row %.1f" % (net, y))
+                reach_low, reach_high = min(low, u - half), max(high, u + half)
+            u1, u2 = max(u - half, reach_low), min(u + half, reach_high)
             if kind == "c":
+                self.box(M2, reach_low, y + 1.245, reach_high, y + 2.65)
                 self.box(M3, u1, y + 1.245, u2, y + 2.65)
                 self.via(VIA2, u1, y + 1.245, u2, y + 2.65)
                 self.via(VIA3, u1, y + 1.245, u2, y + 2.65)
             elif kind == "e":
+                self.box(M2, reach_low, y - 0.785, reach_high, y + 0.77)
                 self.box(M3, u1, y - 0.7, u2, y + 0.7)
                 self.via(VIA2, u1, y - 0.7, u2, y + 0.7)
                 self.via(VIA3, u1, y - 0.7, u2, y + 0.7)
@@ -195,16 +218,20 @@ class Half:
             self.box(M1, center - RAIL[1], y + y1, center + RAIL[1], y + y2)
 
     def column(self, center, names):
-        for row, (_, emitters, offset, collector, base, emitter) in enumerate(ROWS):
-            tracks = DOUBLET_TRACKS if row < 6 else QUAD_TRACKS
+        rename = lambda tracks: [(names.get(net, net), width, offset) for net, width, offset in tracks]
+        for row, pair in enumerate(DOUBLET_PATTERN):
+            for emitters, offset, collector, base, emitter in DOUBLET_UNITS[pair]:
+                nets = [names.get(net, net) for net in (collector, base, emitter)]
+                self.device(center, offset, row * ROW, emitters, nets, rename(DOUBLET_TRACKS))
+        for row, (emitters, offset, collector, base, emitter) in enumerate(QUAD_ROWS, DOUBLET_ROWS):
             nets = [names.get(net, net) for net in (collector, base, emitter)]
-            tracks = [(names.get(net, net), width) for net, width in tracks]
-            self.device(center, offset, row * ROW, emitters, nets, tracks)
+            self.device(center, offset, row * ROW, emitters, nets, rename(QUAD_TRACKS))
         for u1, u2 in ((center - RAIL[1], center - RAIL[0]), (center + RAIL[0], center + RAIL[1])):
-            self.box(M1, u1, VSS_BAR[0], u2, 9 * ROW + 3.58)
+            self.box(M1, u1, VSS_BAR[0], u2, (DOUBLET_ROWS + 3) * ROW + 3.58)
 
-    def index(self, tracks, net):
-        return [name for name, _ in tracks].index(net)
+    def entry(self, tracks, net, outer=True):
+        found = [entry for entry in tracks if entry[0] == net]
+        return found[0] if outer else found[-1]
 
     def draw(self):
         names = NAMES[self.side]
@@ -212,35 +239,45 @@ class Half:
         self.column(REAL_U, names)
         self.column(DUMMY_U, dummy)
         doublet, quad = DOUBLET_TRACKS, QUAD_TRACKS
-        first = -1.9
 
-        # real column: inputs and tails leave at the bottom edge
-        for net in ("in_p", "tail_b", "tail_a", "in_n"):
-            index = self.index(doublet, net)
-            self.track(REAL_U, doublet, index, BOTTOM, DOUBLET_TOP)
-            self.label(M4, names[net], self.track_u(REAL_U, index), BOTTOM + 0.5)
-        for net in ("tail_b", "tail_a"):
-            index = self.index(doublet, net)
-            self.track(DUMMY_U, doublet, index, BOTTOM, DOUBLET_TOP)
-            self.label(M4, dummy[net], self.track_u(DUMMY_U, index), BOTTOM + 0.5)
+        # inputs and tails leave at the bottom edge, the dummy inputs join on metal5 further up
+        for center, nets, labels in ((REAL_U, ("in_p", "tail_b", "tail_a", "in_n"), names),
+                                     (DUMMY_U, ("tail_b", "tail_a"), dummy)):
+            for net in nets:
+                entry = self.entry(doublet, net)
+                self.track(center, entry, BOTTOM, DOUBLET_TOP)
+                self.label(M4, labels[net], center + entry[2], BOTTOM + 0.5)
         for net in ("in_p", "in_n"):
-            self.track(DUMMY_U, doublet, self.index(doublet, net), first, DOUBLET_TOP)
+            self.track(DUMMY_U, self.entry(doublet, net), FIRST, DOUBLET_TOP)
 
-        # collector-emitter nets run the whole column, the quads' tracks only the top four rows
+        # inner tail_a track, joined to the outer one on metal3 below the first row
+        outer, inner = self.entry(doublet, "tail_a"), self.entry(doublet, "tail_a", outer=False)
+        for center in (REAL_U, DUMMY_U):
+            self.track(center, inner, TAIL_BAR[0], DOUBLET_TOP)
+            ends = [center + entry[2] for entry in (outer, inner)]
+            self.box(M3, min(ends) - 1.1, TAIL_BAR[0], max(ends) + 1.1, TAIL_BAR[1])
+            for u in ends:
+                self.via(VIA3, u - 1.1, TAIL_BAR[0], u + 1.1, TAIL_BAR[1])
+
+        # collector-emitter nets run the whole column and step in above the doublets
         for net in ("c_p", "c_n"):
+            lower, upper = self.entry(doublet, net), self.entry(quad, net)
             for center in (REAL_U, DUMMY_U):
-                self.track(center, doublet, self.index(doublet, net), first, QUAD_TOP)
+                self.track(center, lower, FIRST, JOG[1])
+                self.track(center, upper, JOG[0], QUAD_TOP)
+                edges = [center + entry[2] + sign * entry[1] / 2 for entry in (lower, upper) for sign in (-1, 1)]
+                self.box(M4, min(edges), JOG[0], max(edges), JOG[1])
         for net in ("sign_p", "sign_n"):
             for center in (REAL_U, DUMMY_U):
-                self.track(center, quad, self.index(quad, net), QUAD_BOTTOM, QUAD_TOP)
-        self.track(REAL_U, quad, self.index(quad, "outp"), QUAD_BOTTOM, OUTP_LINE[1])
-        self.track(REAL_U, quad, self.index(quad, "outn"), QUAD_BOTTOM, OUTN_LINE[1])
+                self.track(center, self.entry(quad, net), QUAD_BOTTOM, QUAD_TOP)
+        self.track(REAL_U, self.entry(quad, "outp"), QUAD_BOTTOM, OUTP_LINE[1])
+        self.track(REAL_U, self.entry(quad, "outn"), QUAD_BOTTOM, OUTN_LINE[1])
 
         # dummy collectors up to vdd
-        spare = [self.track_u(DUMMY_U, self.index(quad, net)) for net in ("outp", "outn")]
+        spare = [DUMMY_U + self.entry(quad, net)[2] for net in ("outp", "outn")]
         riser = (min(spare) - 1.0, max(spare) + 1.0)
         for net in ("outp", "outn"):
-            self.track(DUMMY_U, quad, self.index(quad, net), QUAD_BOTTOM, QUAD_TOP)
+            self.track(DUMMY_U, self.entry(quad, net), QUAD_BOTTOM, QUAD_TOP)
         self.box(M4, riser[0], QUAD_TOP - 1.0, riser[1], VDD_LINE[1])
         self.via(VIA4, riser[0], VDD_LINE[0], riser[1], VDD_LINE[1])
         self.box(M5, riser[0], VDD_LINE[0], riser[1], VDD_LINE[1])
@@ -248,8 +285,8 @@ class Half:
 
         # dummy base tracks joined to the real ones
         for net, (y1, y2) in (("in_p", (14.5, 16.0)), ("in_n", (22.0, 23.5))):
-            index = self.index(doublet, net)
-            real, spare = self.track_u(REAL_U, index), self.track_u(DUMMY_U, index)
+            offset = self.entry(doublet, net)[2]
+            real, spare = REAL_U + offset, DUMMY_U + offset
             self.box(M5, real - 0.3, y1, spare + 0.3, y2)
             for u in (real, spare):
                 self.via(VIA4, u - 0.3, y1, u + 0.3, y2)
@@ -259,44 +296,46 @@ class Half:
 
     def sign_lines(self, names):
         # quad base decoupling: sign_p above sign_n, bottom plates on one metal5 sheet
-        cap_inner = 43.6
-        low, high = 17.4, 44.6
+        inner = CAP_INNER
+        low, high = 32.4, 59.6
         for y in (low, high):
-            x = self.side * cap_inner if self.side > 0 else self.side * (cap_inner + 26.0)
+            x = self.side * inner if self.side > 0 else self.side * (inner + 26.0)
             place("cmim", {"w": "26u", "l": "26u"}, x, y)
+        sign_p, sign_n = (REAL_U + self.entry(QUAD_TRACKS, net)[2] for net in ("sign_p", "sign_n"))
+        text = (REAL_U + DUMMY_U) / 2
 
         # sign_p: a tab off the upper plate
-        y1, y2 = 61.8, 63.6
-        self.box(TM1, 40.0, 61.0, 44.5, 64.5)
-        self.box(M5, self.track_u(REAL_U, 0) - 0.3, y1, 42.3, y2)
-        self.via(TVIA1, 40.6, y1, 42.3, y2)
+        y1, y2 = 76.8, 78.6
+        self.box(TM1, inner - 3.6, 76.0, inner + 0.9, 79.5)
+        self.box(M5, sign_p - 0.3, y1, inner - 1.3, y2)
+        self.via(TVIA1, inner - 3.0, y1, inner - 1.3, y2)
         for center in (REAL_U, DUMMY_U):
-            u = self.track_u(center, 0)
+            u = center + self.entry(QUAD_TRACKS, "sign_p")[2]
             self.via(VIA4, u - 0.3, y1, u + 0.3, y2)
-        self.label(M5, names["sign_p"], 30.0, (y1 + y2) / 2)
+        self.label(M5, names["sign_p"], text, (y1 + y2) / 2)
 
         # sign_n: a tab off the lower plate, up beside the upper cap
-        y1, y2 = 50.7, 52.3
-        self.box(TM1, 40.3, 38.0, 44.5, 41.0)
-        self.box(TM1, 40.3, 38.0, 42.3, 53.0)
-        self.box(M5, self.track_u(REAL_U, 1) - 0.3, y1, 42.3, y2)
-        self.via(TVIA1, 40.95, y1, 41.65, y2)
+        y1, y2 = 65.7, 67.3
+        self.box(TM1, inner - 3.3, 53.0, inner + 0.9, 56.0)
+        self.box(TM1, inner - 3.3, 53.0, inner - 1.3, 68.0)
+        self.box(M5, sign_n - 0.3, y1, inner - 1.3, y2)
+        self.via(TVIA1, inner - 2.65, y1, inner - 1.95, y2)
         for center in (REAL_U, DUMMY_U):
-            u = self.track_u(center, 1)
+            u = center + self.entry(QUAD_TRACKS, "sign_n")[2]
             self.via(VIA4, u - 0.3, y1, u + 0.3, y2)
-        self.label(M5, names["sign_n"], 30.0, (y1 + y2) / 2)
+        self.label(M5, names["sign_n"], text, (y1 + y2) / 2)
 
         # bottom plates to the vss bar
-        self.box(M5, 45.0, VSS_BAR[0] - 0.5, 50.0, low)
-        stack(M1, M5, self.side * 45.0, VSS_BAR[0], self.side * 50.0, VSS_BAR[1])
+        self.box(M5, inner + 1.4, VSS_BAR[0] - 0.5, inner + 6.4, low)
+        stack(M1, M5, self.side * (inner + 1.4), VSS_BAR[0], self.side * (inner + 6.4), VSS_BAR[1])
 
     def loads(self):
         # one load a side: outp on the i side, outn on the q side
         line = OUTP_LINE if self.side < 0 else OUTN_LINE
         load = "ldp" if self.side < 0 else "ldn"
-        inner, outer = 0.6, 4.6
+        inner, outer = 0.6, 1.6
         x = self.side * outer if self.side < 0 else self.side * inner
-        place("rppd", {"w": "4u", "l": "4.35u"}, x, LOAD_Y)
+        place("rppd", {"w": "1u", "l": "7.4u"}, x, LOAD_Y)
         terminal = (inner + 0.02, outer - 0.02)
 
         # lower head down to the output line
@@ -309,7 +348,7 @@ class Half:
         self.via(VIA4, terminal[0], line[0], terminal[1], line[1])
 
         # upper head up to the top edge
-        head = LOAD_Y + 4.48
+        head = LOAD_Y + 7.53
         self.box(M1, terminal[0], head, terminal[1], head + 1.5)
         self.via(VIA1, terminal[0], head, terminal[1], head + 1.5)
         self.via(VIA2, terminal[0], head, terminal[1], head + 1.5)
@@ -322,14 +361,14 @@ for side in (-1, 1):
     Half(side).draw()
 
 # shared output lines across the axis
-for (y1, y2), index in ((OUTN_LINE, 5), (OUTP_LINE, 4)):
-    u = REAL_U + 2.5 * TRACK_STEP - TRACK_STEP * index
-    half = QUAD_TRACKS[index][1] / 2
+for (y1, y2), net in ((OUTN_LINE, "outn"), (OUTP_LINE, "outp")):
+    _, width, offset = [entry for entry in QUAD_TRACKS if entry[0] == net][0]
+    u, half = REAL_U + offset, width / 2
     reach = max(u + half, STUB_EDGE + 0.1)
     rect(M5, -reach, y1, reach, y2)
     for side in (-1, 1):
-        # the q side's outn track lies inside the load's stub, which carries its own cuts
-        if index == 5 and side > 0:
+        # the q side's outn track meets the load's stub, whose cuts serve both
+        if net == "outn" and side > 0:
             continue
         via(VIA4, side * (u - half), y1, side * (u + half), y2)
 label(M5, "outn", 0.0, sum(OUTN_LINE) / 2)
@@ -338,10 +377,16 @@ label(M5, "outp", 0.0, sum(OUTP_LINE) / 2)
 # supplies
 rect(TM1, -(DUMMY_U - 1.0), VDD_LINE[0], DUMMY_U - 1.0, VDD_LINE[1])
 label(TM1, "vdd", 0.0, sum(VDD_LINE) / 2)
-rect(M1, -50.0, VSS_BAR[0], 50.0, VSS_BAR[1])
+rect(M1, -(CAP_INNER + 6.4), VSS_BAR[0], CAP_INNER + 6.4, VSS_BAR[1])
 label(M1, "vss", 0.0, sum(VSS_BAR) / 2)
 
 # klayout -zz -rd output=PATH names the file
 target = globals().get("output") or "build/gds/vm.gds"
 os.makedirs(os.path.dirname(target), exist_ok=True)
 layout.write(target)
+
+# every npn13G2 unit as drawn, for layout/units.tcl
+with open(os.path.splitext(target)[0] + ".units", "w") as f:
+    f.write("# collector base emitter emitters, written by layout/vm.py\n")
+    for unit in units:
+        f.write("%s %s %s %d\n" % unit)

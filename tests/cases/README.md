@@ -24,3 +24,7 @@ These inputs are written by the project. The real ngspice data comes from `rc.ci
 | `wrdata_time_twice.txt` | a transient vector written twice |
 | `wrdata_repeated.txt` | a complex vector named again after another vector |
 | `wrdata_blank.txt` | two blocks of rows separated by a blank line |
+| `units_extracted.spice` | an extracted doublet pair and quad, the four single-emitter units of the small device joined into one nx=4 device |
+| `units_drawn.units` | the units drawn for it: two of four emitters, four of one and the quad of eight |
+| `units_short.units` | as `units_drawn.units` with one single-emitter unit left out |
+| `units_garbled.units` | an emitter count written as a word |
