@@ -21,7 +21,7 @@ LVS_NETLISTS = $(LAYOUT_CELLS:%=build/lvs/%.sp)
 # fingers folded, the modulator's with its npn13G2 units as drawn
 PEX_NETLISTS = build/pex/dac.spice build/pex/vm.spice
 
-.PHONY: all rtl layout layout-png sim check signoff test cal-ripple crossed clean
+.PHONY: all rtl layout layout-png sim check signoff test cal-ripple split-samples crossed clean
 
 all: rtl
 
@@ -83,6 +83,11 @@ cal-ripple: rtl layout
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h "^cal" build/cal-ripple-0.log build/cal-ripple-90.log; exit $$status
+
+# the balance split over twenty mismatch samples at tt, outside ci
+split-samples: rtl layout
+	mkdir -p build
+	$(SIGNOFF) sim corners/samples.toml split --corner tt --samples 20 -j 8 --out build/split-samples
 
 # each block's shortest bench at the crossings of corners/crossed.toml, outside ci;
 # a bench that fails does not stop the others, and the target fails at the end

@@ -101,7 +101,7 @@ The imbalance budget after trim is now 0.2 dB of quantisation (half the local st
 Findings of the review of the first channel on transistors
 -----------------------------------------------------------
 
-The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. The findings are numbered L1 to L9.
+The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. The findings are numbered L1 to L10.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The first channel on transistors was read as a design review: every netlist, the
      - missing row
      - Each loop carries a 0 V probe at its cut (``vloop_*``), including the DAC gate-line drivers' local loops and the buffer's bias helper.
      - The ``stability`` bench (Tian's method), the smallest phase margin at every corner.
+   * - L10
+     - The trim balances the -15 dBm tone, where I and Q compress unequally; one mismatch chip kept 0.64 dB at small signal.
+     - breaks the imbalance row
+     - Doublet units, tank loads with lower drive, the filter's I drive 0.5 dB under Q.
+     - ``balance_split`` rows of ``cal``.
 
 Findings of the review of the revised plan
 -------------------------------------------

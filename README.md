@@ -13,7 +13,7 @@ Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.
 
 ## Results
 
-The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-21 on commit 6865c25 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
+The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). The modulator's is simulated with every npn13G2 written as the units that `layout/vm.py` drew (`layout/units.tcl`), because the extraction joins the four single-emitter units of each small doublet device into one device, which would draw one mismatch area for four (`doc/notes/vm-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-21 on commit 6865c25 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ On a fresh machine of this kind, two commands do everything:
 | `make sim` | builds the logic and the layouts, then runs the whole channel at typical with its logic acting and prints its calibration (`cal`) and its 16 states one a clock (`function`) |
 | `make test` | builds the logic and the layout from source, runs the tcltest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what it needs, prints the pending list and calls `make test`. Other targets: `make check` (the tcltest suite alone), `make layout` and `make layout-png` (the GDS of the modulator and the DAC with their LVS netlists, and the pictures `doc/vm-layout.png` and `doc/dac-layout.png`), `make cal-ripple` (the calibration with the 10 MHz ripple at its peaks and at its zero crossings on the detector holds) and `make crossed` (each block's shortest bench at the crossed corners, outside CI).
+`.ci/run` installs what it needs, prints the pending list and calls `make test`. Other targets: `make check` (the tcltest suite alone), `make layout` and `make layout-png` (the GDS of the modulator and the DAC with their LVS netlists, and the pictures `doc/vm-layout.png` and `doc/dac-layout.png`), `make cal-ripple` (the calibration with the 10 MHz ripple at its peaks and at its zero crossings on the detector holds), `make split-samples` (the balance at the calibration tone against small signal over twenty mismatch samples, `corners/samples.toml`) and `make crossed` (each block's shortest bench at the crossed corners, outside CI).
 
 The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Magic and Netgen, tclsh 8.6 with tcllib and tcltest, and the IHP SG13G2 kit under `PDK_ROOT`, all present on the machine image; `.ci/run` installs Debian's `tcl`, `tcllib`, `make` and `patch` where they are missing.
 
@@ -116,7 +116,7 @@ The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Mag
 | `rtl/` | `ctrl.sv` (decoder and calibration loop) and the d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl benches, one a figure group |
 | `meas/` | Tcl measurement procedures; `tests/` their tcltest suite, `tests/cases/` its inputs, `tests/faults/` the planted faults |
-| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`) |
+| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`); `merge.tcl` and `units.tcl`, which write the extracted netlists that the channel simulates |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `signoff/` | configurations (the channel, the drawn modulator and the drawn DAC), locked limits and the pending list |
 | `doc/` | design review table, block notes and a note on each design failure |

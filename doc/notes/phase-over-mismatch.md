@@ -66,7 +66,7 @@ The I output is loaded by the active I doublets in state 0, and the Q output by 
 
 ## Fix
 
-Not in place, because it lies in `vm`. Each doublet device should be built from several separate instances, so that the independent area draws average out. In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
+Each doublet device is built from several separate instances, so that the independent area draws average out. In a copy of the netlist in a run folder the eight Nx=4 devices (the four small devices of the active doublets and the four of the dummy doublets) were each split into four Nx=1 instances. In a second copy every Nx=8 half of a large device was also split into two Nx=4 instances. Without mismatch the channel stays where it was (code 7: 2.70 and 2.76 degrees rms phase, state 4 at +0.56 and +0.54 degree, against 2.69 and +0.56 degrees). Over the same twelve seeds (the draws differ, because the device count changed):
 
 | Doublets, seeds 1 to 12, code 7 | State 4 error, rms over seeds | Range | rms phase, mean | rms phase, largest |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The `states` bench was also run by hand (its own script, with the kit headers of
 | 4 | 7 | 3.17 deg | 0.49 dB | 1.02 dB |
 | 5 | 7 | 3.05 deg | 0.54 dB | 1.55 dB |
 
-The dummy doublets must be split in the same way, so that the filter's load stays alike in every state. The modulator is drawn, so its layout must follow. A larger doublet, as proposed for the gain spread, should be built from separate Nx=1 units in the same way.
+The dummy doublets are split in the same way, so that the filter's load stays alike in every state, and the layout follows the schematic.
 
 A filter with a lower impedance would reduce ω R ΔC in proportion, but its emitter followers would need more current for the same swing, so it was not tried.
 
@@ -105,4 +105,4 @@ The PTAT offset current that `xqvp` takes through the 13 kohm `xrva` is an npn13
 
 ## The split modulator in the channel
 
-The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) was drawn in `layout/vm.py` and passed its configuration (DRC, LVS, `gm_spread` 2.35, 3.09 and 1.92% at tt, slow_cold and fast_hot). On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). Two things kept it out of the cell. The extracted netlist that the channel's benches simulate merges the four Nx=1 units of each small device back into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the extracted channel draws one area per small device, as before. And in the clean-clone CI run on commit feeba2a, which had the split cell, `cal` at slow_cold ended at code 12 with 1.30 dB of imbalance, against 0.33 dB before. Its second strobe, with the Q reading 124 mV above the I reading (515 against 391 mV), was decided the wrong way. A rerun of that case (`doc/notes/comparator-range.md`) shows that the old comparator's preamplifier had not recovered from the tracked reading's swing 25 ns before the strobe, and that the input stage keeps its gain up to 1.6 V at slow_cold, above the 1.38 V that the reading puts there. With the present comparator the split cell ends at code 8 at slow_cold (0.339 dB), but over the five samples at tt sample 3 missed the row at 0.573 dB on one wrong first decision, taken while the Q buffer still moved after its hold's pedestal. The split returns once the readout decides right in every sample with it.
+The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) is in `cells/vm.sp` and `layout/vm.py`. On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). The extracted netlist that signoff writes joins the four Nx=1 units of each small device into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the channel simulates its own copy with the drawn units written back (`layout/units.tcl`, see the modulator layout note). The cell was first kept out because `cal` at slow_cold ended at code 12 (1.30 dB) with it, on a wrong decision of the comparator before its overdrive fix (`doc/notes/comparator-range.md`).
