@@ -17,9 +17,9 @@ xb1p ip vbl vss rppd w=1u l=19u   $ 5 kohm dc return for the i bases
 xb1n in vbl vss rppd w=1u l=19u   $ as xb1p
 
 * q branch, series r into l parallel c: band-pass, 90 degrees ahead at every frequency
-xr2p ap r2p vss rppd w=4u l=0.96u   $ as xr1p
-xr2n an r2n vss rppd w=4u l=0.96u   $ as xr1p
-xx2p r2p qp cap_cmim w=37.3u l=37.3u   $ the same series capacitor as the i branch keeps the ratio exact
+xr2p ap r2p vss rppd w=4u l=0.96u   $ 80 ohm with contacts, the design impedance at 9.5 ghz
+xr2n an r2n vss rppd w=4u l=0.96u   $ as xr2p
+xx2p r2p qp cap_cmim w=37.3u l=37.3u   $ as xx1p
 xx2n r2n qn cap_cmim w=37.3u l=37.3u   $ as xx2p
 xl2p qp vbl ind l=1.34n   $ as xl1p
 xl2n qn vbl ind l=1.34n   $ as xl1p

@@ -1,10 +1,10 @@
 # Mekvane
 
-Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.5 GHz, 4-bit active phase shifter that trims its own I/Q balance at start-up. A cascode buffer matched to 100 ohm drives a second-order RLC quadrature all-pass filter. Its I and Q outputs feed two npn13G2 Gilbert cells with multi-tanh doublet lower stages, whose collector currents add in shared resistor-inductor loads. Two 5-bit steering current DACs set the I and Q tails as the cosine and sine of the state angle, and sign bits steer the quads through sg13_hv level shifters. At reset release a squaring detector with buffered track-and-hold branches, a StrongARM comparator and a successive-approximation loop in SystemVerilog trim the Q DAC's full scale until the 0 and 90 degree states give equal output.
+Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.5 GHz, 4-bit active phase shifter that trims its own I/Q balance at start-up. A cascode buffer matched to 100 ohm drives a second-order RLC quadrature all-pass filter. Its I and Q outputs feed two npn13G2 Gilbert cells with multi-tanh doublet lower stages, whose collector currents add in shared loads: 3 nH tank inductors that carry the DC and tune out the collector capacitance, each with 2 kohm across it. Two 5-bit steering current DACs set the I and Q tails as the cosine and sine of the state angle, and sign bits steer the quads through sg13_hv level shifters. At reset release a squaring detector with buffered track-and-hold branches, a StrongARM comparator and a successive-approximation loop in SystemVerilog trim the Q DAC's full scale until the 0 and 90 degree states give equal output.
 
 ```
  rfin_p/n -> buffer -> QAF -+- I -> Gilbert I -+
-  100 ohm    cascode   80 ohm +- Q -> Gilbert Q -+-> RL loads -> rfout_p/n (100 ohm)
+  100 ohm    cascode   80 ohm +- Q -> Gilbert Q -+-> LR tanks -> rfout_p/n (100 ohm)
                                   ^        ^   ^           |
                      DAC I -------+        |   +-- lshift <+-- i_neg, q_neg
                      DAC Q <- trim <- bias (PTAT, vsw)      v
