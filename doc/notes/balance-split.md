@@ -4,7 +4,7 @@
 
 The trim balances the -15 dBm calibration tone, and the imbalance row is judged at small signal. A mismatch sample at tt (a chip drawn behind six kit buffers, so none of the five samples of `signoff/mekvane.toml`) ended the calibration at trim 9 with 0.64 dB at small signal, and 1.05 dB untrimmed. Its Q against I read -0.19 dB at the tone, -0.57 dB at a -35 dBm tone and -0.64 dB in AC. The `cal` bench did not show such a chip, because no figure compared the two balances and its five samples drew chips with a small difference.
 
-`cal` now runs short transients of states 0 and 4 at the tone, at the code the loop found, and prints the difference between their balance and the AC balance of the same code (`balance_split_db`, with `tone_balance_db` and `small_balance_db`). The rows `balance_split` and `balance_split_mismatch` in `signoff/mekvane.toml` hold it to the 0.15 dB that the imbalance budget gives the compression difference.
+`cal` now runs short transients of states 0 and 4 at the tone, at the code the loop found, and prints the difference between their balance and the AC balance of the same code (`balance_split_db`, with `tone_balance_db` and `small_balance_db`). The rows `balance_split` and `balance_split_mismatch` in `signoff/mekvane.toml` hold it to 0.15 dB, the compression line of the imbalance budget in the architecture (the design review's revised budget, which adds a ripple line, gives it 0.1 dB).
 
 ## Cause
 
@@ -34,8 +34,9 @@ Three changes, each a recorded attempt below:
 | doublet units alone, schematic | 0.005 | 0.200 | 0.095 | 0.008 to 0.226 |
 | all three, schematic | | | | 0.009 to 0.172 |
 | all three, `vm` and `dac` extracted (commit dbe4e14) | 0.041 | 0.084 | 0.102 | 0.029 to 0.169 |
+| all three, `vm` and `dac` extracted, `cal` with the loop acting (commit dbe4e14) | 0.041 | 0.076 | 0.107 | 0.038 to 0.169 |
 
-All figures are in dB, from `signoff sim` of the design run at the corner and with the netlist named. The samples of different netlists are different chips, because a change in the device list changes the draws.
+All figures are in dB, from `signoff sim` of the design run (`split`, which repeats the loop's search by tone transients) or of `cal`, at the corner and with the netlist named. In `cal` the loop ended at codes 6, 7 and 4 at tt, slow_cold and fast_hot, with 0.181, 0.437 and 0.305 dB of imbalance at small signal, and at 0.051 to 0.451 dB over the five samples, so the imbalance rows still hold; before the change the same run gave 0.097, 0.364 and 0.236 dB, and 0.017 to 0.359 dB. The smallest detector reading fell from 373 to 353 mV at slow_cold. The samples of different netlists are different chips, because a change in the device list changes the draws.
 
 Over twenty samples at tt the split fell from 0.005 to 0.270 dB (sigma 0.082) to 0.002 to 0.235 dB (sigma 0.060), two samples above 0.15 dB instead of six, and the small-signal balance at the code found from at most 0.383 to at most 0.278 dB. The five samples at each of slow_cold and fast_hot gave 0.015 to 0.371 dB and 0.050 to 0.192 dB.
 
