@@ -37,12 +37,12 @@ build/lvs/%.sp: cells/%.sp
 	mkdir -p $(dir $@)
 	grep -v '^cw_' $< > $@
 
-build/pex/dac.spice: build/gds/dac.gds build/lvs/dac.sp layout/merge.tcl
+build/pex/dac.spice: build/gds/dac.gds build/lvs/dac.sp layout/merge.tcl layout/extracted.tcl
 	mkdir -p $(dir $@)
 	$(SIGNOFF) extract signoff/dac.toml dac
 	$(TCLSH) layout/merge.tcl build/extracted/dac.spice $@
 
-build/pex/vm.spice: build/gds/vm.gds build/lvs/vm.sp layout/units.tcl
+build/pex/vm.spice: build/gds/vm.gds build/lvs/vm.sp layout/units.tcl layout/extracted.tcl
 	mkdir -p $(dir $@)
 	$(SIGNOFF) extract signoff/vm.toml vm
 	$(TCLSH) layout/units.tcl build/extracted/vm.spice build/gds/vm.units $@

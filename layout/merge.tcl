@@ -4,6 +4,8 @@
 #
 #   tclsh layout/merge.tcl IN OUT
 
+source [file join [file dirname [info script]] extracted.tcl]
+
 namespace eval netlist {
     variable mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable areas {as ad ps pd}
@@ -126,18 +128,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $argv input output
-    set f [open $input]
-    set text [read $f]
-    close $f
-    if {[string match "*\n+*" $text]} {
-        puts stderr "$input: continuation lines are not read"
+    if {[catch {extracted::lines $input} lines]} {
+        puts stderr "$input: $lines"
         exit 1
     }
-    if {![regexp -line {^\.subckt } $text]} {
-        puts stderr "$input: no subcircuit"
-        exit 1
-    }
-    set result [netlist::merge [split [string trimright $text \n] \n]]
+    set result [netlist::merge $lines]
     set f [open $output w]
     puts $f "* written by layout/merge.tcl from $input: parallel fingers as one device with m, shorted dummies dropped"
     puts $f [join [dict get $result lines] \n]

@@ -5,6 +5,8 @@
 #
 #   tclsh layout/units.tcl EXTRACTED UNITS OUT
 
+source [file join [file dirname [info script]] extracted.tcl]
+
 namespace eval units {
     # drawn units as a list of {collector base emitter emitters}
     proc read_units {file} {
@@ -100,18 +102,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $argv input units_file output
-    set f [open $input]
-    set text [read $f]
-    close $f
-    if {[string match "*\n+*" $text]} {
-        puts stderr "$input: continuation lines are not read"
+    if {[catch {extracted::lines $input} lines]} {
+        puts stderr "$input: $lines"
         exit 1
     }
-    if {![regexp -line {^\.subckt } $text]} {
-        puts stderr "$input: no subcircuit"
-        exit 1
-    }
-    if {[catch {units::rewrite [split [string trimright $text \n] \n] [units::read_units $units_file]} result]} {
+    if {[catch {units::rewrite $lines [units::read_units $units_file]} result]} {
         puts stderr "$input: $result"
         exit 1
     }

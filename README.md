@@ -116,7 +116,7 @@ The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Mag
 | `rtl/` | `ctrl.sv` (decoder and calibration loop) and the d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl benches, one a figure group |
 | `meas/` | Tcl measurement procedures; `tests/` their tcltest suite, `tests/cases/` its inputs, `tests/faults/` the planted faults |
-| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`); `merge.tcl` and `units.tcl`, which write the extracted netlists that the channel simulates |
+| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`); `merge.tcl` and `units.tcl`, which write the extracted netlists that the channel simulates, and `extracted.tcl`, which reads them for both |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `signoff/` | configurations (the channel, the drawn modulator and the drawn DAC), locked limits and the pending list |
 | `doc/` | design review table, block notes and a note on each design failure |
