@@ -13,41 +13,43 @@ Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.
 
 ## Results
 
-The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). The modulator's is simulated with every npn13G2 written as the units that `layout/vm.py` drew (`layout/units.tcl`), because the extraction joins the four single-emitter units of each small doublet device into one device, which would draw one mismatch area for four (`doc/notes/vm-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-21 on commit 6865c25 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
+The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). The modulator's is simulated with every npn13G2 written as the units that `layout/vm.py` drew (`layout/units.tcl`), because the extraction joins the four single-emitter units of each small doublet device into one device, which would draw one mismatch area for four (`doc/notes/vm-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 on commit bfe0ed5 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| imbalance | at most 0.5 dB | 0.364 dB (tt 0.097) | slow_cold | schematic, `vm` and `dac` extracted, logic acting, `cal` |
-| imbalance_mismatch | at most 0.5 dB | 0.359 dB (0.017 to 0.239 dB in the other four samples) | tt sample 5 | as above, `cal` |
+| imbalance | at most 0.5 dB | 0.437 dB (tt 0.181, fast_hot 0.305) | slow_cold | schematic, `vm` and `dac` extracted, logic acting, `cal` |
+| imbalance_mismatch | at most 0.5 dB | 0.451 dB (0.051 to 0.322 dB in the other four samples) | tt sample 5 | as above, `cal` |
+| balance_split (project row) | at most 0.15 dB | 0.107 dB (tt 0.041, slow_cold 0.076) | fast_hot | as above, `cal` |
+| balance_split_mismatch (project row) | at most 0.15 dB | 0.169 dB, not met (0.038 to 0.135 dB in the other four samples) | tt sample 2 | as above, `cal` |
 | cal_time | at most 400 ns | 373.8 ns | every corner | as above, `cal` |
-| detector_reading | at least 300 mV | 373 mV (413 mV at tt, 424 mV at fast_hot; 248 mV in mismatch sample 3, which no row judges) | slow_cold | as above, `cal` |
-| untrimmed_imbalance (printed) | none | 0.319 dB at tt (0.32 to 1.05 dB over the corners) | tt | as above, `cal` |
-| function_typical | at most 11.25 deg | 3.47 deg | tt | as above, `function` |
-| function | at most 11.25 deg | 4.35 deg (3.47 deg at best) | slow_cold | as above, `function` |
-| rms_phase | at most 7 deg | 4.40 deg | slow_cold, 85 C | schematic, `vm` and `dac` extracted, `states` |
-| rms_phase_mismatch | at most 7 deg | 3.52 deg | tt sample 3 | schematic, `vm` and `dac` extracted, `states` |
-| rms_gain | at most 0.8 dB | 0.595 dB | slow_cold, -40 C | schematic, `vm` and `dac` extracted, `states` |
-| rms_gain_mismatch | at most 0.8 dB | 0.586 dB | tt sample 3 | schematic, `vm` and `dac` extracted, `states` |
-| avg_gain | at least -2 dB | -0.93 dB | slow_cold, 85 C | schematic, `vm` and `dac` extracted, `states` |
-| rms_phase_wide (stretch) | at most 4 deg | 3.40 deg | tt | schematic, `vm` and `dac` extracted, `states` |
+| detector_reading | at least 300 mV | 353 mV (449 mV at tt, 470 mV at fast_hot; 372 to 521 mV over the five samples, which no row judges) | slow_cold | as above, `cal` |
+| untrimmed_imbalance (printed) | none | 0.678 dB at tt (0.026 to 1.42 dB over the corners) | tt | as above, `cal` |
+| function_typical | at most 11.25 deg | 3.84 deg | tt | as above, `function` |
+| function | at most 11.25 deg | 4.85 deg (3.84 deg at best) | slow_cold | as above, `function` |
+| rms_phase | at most 7 deg | 4.08 deg | slow_cold, 85 C | schematic, `vm` and `dac` extracted, `states` |
+| rms_phase_mismatch | at most 7 deg | 4.11 deg | tt sample 3 | schematic, `vm` and `dac` extracted, `states` |
+| rms_gain | at most 0.8 dB | 0.631 dB | slow_cold, -40 C | schematic, `vm` and `dac` extracted, `states` |
+| rms_gain_mismatch | at most 0.8 dB | 0.592 dB | tt sample 1 | schematic, `vm` and `dac` extracted, `states` |
+| avg_gain | at least -2 dB | -0.74 dB | slow_cold, 85 C | schematic, `vm` and `dac` extracted, `states` |
+| rms_phase_wide (stretch) | at most 4 deg | 3.64 deg | tt | schematic, `vm` and `dac` extracted, `states` |
 | supply_step_phase | at most 1.5 deg | 0.98 deg | slow_cold | schematic, `vm` and `dac` extracted, `supply` |
-| supply_step_gain | at most 0.3 dB | 0.090 dB | slow_cold | schematic, `vm` and `dac` extracted, `supply` |
+| supply_step_gain | at most 0.3 dB | 0.092 dB | slow_cold | schematic, `vm` and `dac` extracted, `supply` |
 | power | at most 55 mW | 44.4 mW | tt | schematic, `vm` and `dac` extracted, `power` |
-| vce | at most 1.5 V | 1.476 V (1.420 V at tt, 1.411 V at fast_hot) | slow_cold at 2.7 V | schematic, `vm` and `dac` extracted, `vce` |
+| vce | at most 1.5 V | 1.428 V (1.420 V at tt, 1.411 V at fast_hot) | slow_cold at 2.7 V | schematic, `vm` and `dac` extracted, `vce` |
 | startup | at most 2 us | 0.79 us (0 with the 100 us ramp) | fast_hot, 0.01 us ramp | bias with its loads, `startup` |
 | stability | at least 45 deg | 59.1 deg (up to 65.7 deg), five loops | fast_hot | `stability` (Tian's method on every `vloop_*` probe) |
-| ip1db (stretch) | at least -8 dBm | -13.5 dBm, not met | tt | schematic, `vm` and `dac` extracted, `compression` |
-| noise_figure (printed) | none | 15.3 dB | tt | schematic, `vm` and `dac` extracted, `noise` (estimate from .noise) |
-| gm_spread of `vm` alone (project row) | at most 5% | 3.11% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
-| inl of `dac` alone (project row) | at most 0.5 step | 0.077 step (nominal 0.012 to 0.014) | slow_cold sample 4 of 30 | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
+| ip1db (stretch) | at least -8 dBm | -12.6 dBm, not met | tt | schematic, `vm` and `dac` extracted, `compression` |
+| noise_figure (printed) | none | 15.9 dB | tt | schematic, `vm` and `dac` extracted, `noise` (estimate from .noise) |
+| gm_spread of `vm` alone (project row) | at most 5% | 2.98% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
+| inl of `dac` alone (project row) | at most 0.5 step | 0.077 step | slow_cold sample 4 of 30 | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 
-Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (13.2 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed: both DACs lose the unit alike (worst rms_gain 0.590 dB with it). Its patch draws the 15 units in the layout as well, and the fault's build remakes the DAC's GDS, LVS netlist and folded extraction. In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
+Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (12.8 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed: both DACs lose the unit alike (worst rms_gain 0.626 dB with it, 0.631 dB without). Its patch draws the 15 units in the layout as well, and the fault's build remakes the DAC's GDS, LVS netlist and folded extraction. In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
 
 Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. Design failures met on the way, with cause and fix, are notes under `doc/notes/`, the review findings and what covers each are in `doc/design_review.rst`, and the runs at the crossings of the specification's ranges are in `doc/crossed-corners.md`.
 
 ### Calibration readout
 
-`cal` prints each line of the readout budget (0.1 dB in all). In the `signoff sim` run on commit 7550270 (schematic, `vm` extracted), at tt the largest change of a held reading across a strobe is 0.30 mV, the I reading drifts by 0.67 mV over the search, and the 10 MHz ripple on the tracked detector output before the first hold is 0.56 mV (1.05 mV at slow_cold). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). Each trim step moves the output common mode by about 90 mV, which the squarer's AC-coupled bases used to pass on to the detector output, so the tracked reading still moved by 0.92 dB (tt) and 2.57 dB (slow_cold) in the last 5 ns before a Q hold. The squarer bases now sit on emitter followers and the track buffer takes its gate line from a quiet copy of the reference current: the settling line reads 0.023 dB at tt, 0.057 dB at slow_cold and 0.013 dB at fast_hot, and 0.011 to 0.044 dB over the five samples at tt (clean-clone run on 6865c25, DAC extracted), at 0.07 dB less output level (`states` at tt on commit a79df85 against the change), so slow_cold still misses the 0.03 dB line (`readout_settling` in `signoff/pending`, `doc/notes/readout-settling.md`). The comparator's preamplifier has 30u/2u loads with a 3 uA bleed in each diode, so it no longer carries an overdriven strobe into the next one (`doc/notes/comparator-overdrive.md`). `cal` also prints the comparator's inputs and the preamplifier output at each strobe, and counts the decisions that disagree with the sign of the buffered difference (`wrong_decisions`); `doc/notes/comparator-range.md` covers the input range.
+`cal` prints each line of the readout budget (0.1 dB in all). In the clean-clone run on commit bfe0ed5 (schematic, `vm` and `dac` extracted), at tt the largest change of a held reading across a strobe is 0.22 mV (0.37 mV at fast_hot), the I reading drifts by 0.004 mV over the search (0.046 mV at most over the corners and samples), and the 10 MHz ripple on the tracked detector output before the first hold is 0.17 mV (0.25 mV at most over the five samples). The ripple was 16 to 22 mV before the DAC's and the trim's switch gates moved from `vddl` to the clean rail `vsw` (`doc/notes/switch-gate-ripple.md`). Each trim step moves the output common mode by about 90 mV, which the squarer's AC-coupled bases used to pass on to the detector output, so the tracked reading still moved by 0.92 dB (tt) and 2.57 dB (slow_cold) in the last 5 ns before a Q hold. The squarer bases now sit on emitter followers and the track buffer takes its gate line from a quiet copy of the reference current: the settling line reads 0.040 dB at tt, 0.086 dB at slow_cold and 0.012 dB at fast_hot, and 0.028 to 0.069 dB over the five samples at tt (clean-clone run on bfe0ed5), so tt, slow_cold and four of the five samples miss the 0.03 dB line (`readout_settling` in `signoff/pending`, `doc/notes/readout-settling.md`). The comparator's preamplifier has 30u/2u loads with a 3 uA bleed in each diode, so it no longer carries an overdriven strobe into the next one (`doc/notes/comparator-overdrive.md`). `cal` also prints the comparator's inputs and the preamplifier output at each strobe, and counts the decisions that disagree with the sign of the buffered difference (`wrong_decisions`); `doc/notes/comparator-range.md` covers the input range.
 
 `make cal-ripple` runs `cal` at tt with the 10 MHz ripple's phase at the I hold set to 0 and to 90 degrees (run of 2026-12-20 on commit d6b0e4d's cells, schematic with the extracted modulator):
 
@@ -72,6 +74,8 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | 2026-12-21, the landing check of that day's first stop | f84dfd4 | 3494 s (58 min) | passed; only the wall time and the exit were kept |
 | 2026-12-21, empty HOME, sharing the eight cores with up to five runs outside CI | 4c1a7a6 | 5812 s (97 min) | SIGNOFF PASS for `dac`, SIGNOFF FAIL for the channel: with the extracted DAC, `vce` reached 1.537 V at fast_hot on the detector's replica cascode at the switch to state 4 (met row), and `imbalance_mismatch`, met, still stood on the pending list; `.ci/run` exit 2 |
 | 2026-12-21, empty HOME | 6865c25 | 4239 s (71 min) | SIGNOFF PASS for `dac`, SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
+| 2026-12-21, CI of the commit handed in that night (not run here) | a9e45a7 | did not finish within CI's 7200 s: `make` was terminated while the channel's planted faults ran, after its rows had been judged; cause not found | no verdict |
+| 2026-12-22, empty HOME | bfe0ed5 | 4128 s (69 min) | SIGNOFF PASS for `dac`, SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 
 ## Sign-off
 

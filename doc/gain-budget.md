@@ -36,7 +36,7 @@ The buffer carried the temperature coefficient. Its input pair and follower sink
 
 ## Power
 
-The `power` bench gives 38.19 mW at tt, against 37.24 mW for the same channel with the first buffer and modulator loads. The 0.94 mW is the helper and the PTAT currents that the base-current drop had taken away, and it bought the 1.4 dB at ss, 2.3 V and 85 C. The rest of the gain came from load resistors, which cost no current, so none of the 10 mW allowed for the gain was spent elsewhere. The DACs' full-scale steering is not in this figure.
+The `power` bench gives 44.36 mW at tt (clean-clone run on bfe0ed5), the largest of the average powers of states 0 to 3, each with the detector tracking and holding and the comparator strobed, against 55 mW allowed. The gain that the budget needs comes from the buffer's helper and PTAT currents and from loads, which cost no current.
 
 ## Drive and compression at the calibration tone
 
@@ -62,18 +62,20 @@ Drive is the peak differential voltage at the modulator input. At 85 C the compr
 
 The drive imbalance is the I node over the Q node with both cells on, and must stay within 1.5 dB.
 
-## Other rows after the change
+## Other rows
+
+From the clean-clone run of `.ci/run` on commit bfe0ed5 (2026-12-22, `vm` and `dac` extracted):
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rms phase error, 9.0 to 10.0 GHz | `states` | 2.89 deg | 3.33 deg | 2.27 deg |
-| rms gain error, 9.0 to 10.0 GHz | `states` | 0.46 dB | 0.53 dB | 0.39 dB |
-| largest VCE at 2.7 V, -8 dBm tone (run of 2026-12-20 on commit 7550270, extracted modulator) | `vce` | 1.416 V | 1.422 V | 1.407 V |
-| supply step, phase and gain | `supply` | 0.82 deg, 0.056 dB | | |
-| input 1 dB compression | `compression` | -13.5 dBm | | |
-| noise figure | `noise` | 15.2 dB | | |
+| rms phase error, 9.0 to 10.0 GHz | `states` | 2.94 deg | 3.69 deg | 2.23 deg |
+| rms gain error, 9.0 to 10.0 GHz | `states` | 0.54 dB | 0.63 dB | 0.49 dB |
+| largest VCE at 2.7 V, -8 dBm tone | `vce` | 1.420 V | 1.428 V | 1.411 V |
+| supply step, phase and gain | `supply` | 0.96 deg, 0.080 dB | 0.98 deg, 0.092 dB | |
+| input 1 dB compression | `compression` | -12.6 dBm | | |
+| noise figure | `noise` | 15.9 dB | | |
 
-The rms figures are at each corner's own temperature (27, -40 and 85 C). At 85 C slow_cold gives 3.85 deg and 0.52 dB. At tt the largest VCE belongs to the bias's `vbl` shunt (1.41 V) and the buffer's largest is its input device (1.35 V). The input 1 dB compression fell from -12.6 dBm with the drive, which rose from 58.7 to 66.3 mV at tt: the modulator already compresses by 0.48 dB at -15 dBm there (`budget`).
+The rms figures are at each corner's own temperature (27, -40 and 85 C). At 85 C slow_cold gives 4.08 deg and 0.61 dB. At every corner the largest VCE belongs to the bias's `vbl` shunt; at tt the buffer's largest is its input device (1.35 V). At -15 dBm the modulator compresses by 0.35 to 0.40 dB at tt and 27 C (`budget`), which sets the input 1 dB compression.
 
 ## Modulator gain per unit of tail current
 
