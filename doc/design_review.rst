@@ -150,7 +150,7 @@ The first channel on transistors was read as a design review: every netlist, the
    * - L8
      - Average gain fell 1.3 to 1.9 dB from cold to hot and reached -3.37 dB at ss, 2.3 V and 85 C.
      - breaks avg_gain
-     - The buffer's bias lost its PTAT rise to base currents through a 5 kohm resistor as beta fell with temperature; a helper transistor now supplies every base. Buffer loads of 170 ohm and modulator loads of 300 ohm add gain at no current (``doc/gain-budget.md``).
+     - The buffer's bias lost its PTAT rise to base currents through a 5 kohm resistor as beta fell with temperature; a helper transistor now supplies every base. The buffer's and the modulator's loads add gain at no current: 148 ohm in the buffer and 3 nH tanks with 2 kohm across them in the modulator since L10 (``doc/gain-budget.md``).
      - ``states`` at every corner and both temperature ends (``avg_gain``); the ``budget`` bench at slow_cold and 85 C.
    * - L9
      - No feedback loop's stability was shown, though the bias's delta-VBE core with its mirror and the ``vbl`` shunt regulator are loops.
