@@ -10,7 +10,7 @@ xl1p ap ip ind l=1.34n   $ 80 ohm at 9.5 ghz
 xl1n an in ind l=1.34n   $ as xl1p
 xr1p ip r1p vss rppd w=4u l=0.90u   $ 76 ohm with contacts, i drive 0.5 db under q, where slow resistors drive i harder at -40 c
 xr1n in r1n vss rppd w=4u l=0.90u   $ as xr1p
-xx1p r1p vbl cap_cmim w=37.3u l=37.3u   $ 2.09 pf = l/(r rl), cancels the inductor loss in the i/q ratio
+xx1p r1p vbl cap_cmim w=37.3u l=37.3u   $ 2.09 pf = l/(r rl) with r at the 80 ohm design impedance, cancels the inductor loss in the i/q ratio there
 xx1n r1n vbl cap_cmim w=37.3u l=37.3u   $ as xx1p
 xc1 ip in cap_cmim w=3u l=3u   $ 105 ff differential less the modulator input and wiring
 xb1p ip vbl vss rppd w=1u l=19u   $ 5 kohm dc return for the i bases

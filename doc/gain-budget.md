@@ -27,7 +27,7 @@ The budget's -1 dB at ss, 2.3 V and 85 C holds with 0.26 dB to spare. Over seeds
 
 ## Temperature coefficient
 
-The buffer carried the temperature coefficient. Its input pair and follower sinks took their bias through a 5 kohm resistor that also carried their base currents, and the beta of npn13G2 falls by more than half from -40 to 85 C, so the currents stayed flat while the reference rose 1.55 times (see the note on the buffer's bias). A helper transistor now supplies every base current, the input devices carry 0.95 mA at -40 C and 1.47 mA at 85 C at slow_cold, and the buffer's gain changes by 0.02 dB between the two temperatures (`budget`, slow_cold). What remains at slow_cold from -40 to 85 C is 0.2 dB in the filter and 0.15 to 0.17 dB in the modulator, and the average gain falls by 0.48 dB (`states`). The operating points below come from the buffer as it is; its loads do not set these currents.
+The buffer carried the temperature coefficient. Its input pair and follower sinks took their bias through a 5 kohm resistor that also carried their base currents, and the beta of npn13G2 falls by more than half from -40 to 85 C, so the currents stayed flat while the reference rose 1.55 times (see the note on the buffer's bias). A helper transistor now supplies every base current, the input devices carry 0.95 mA at -40 C and 1.47 mA at 85 C at slow_cold, and the buffer's gain changes by 0.02 dB between the two temperatures (`budget`, slow_cold). What remains at slow_cold from -40 to 85 C is 0.2 dB in the filter and 0.15 to 0.17 dB in the modulator, and the average gain falls by 0.48 dB (`states`). The operating points below are the collector currents from `op` of the `budget` decks of that run (state 0).
 
 | Operating point, per side | tt, 27 C | ss, 2.3 V, -40 C | ss, 2.3 V, 85 C |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The drive imbalance is the I node over the Q node with both cells on, and must s
 
 ## Other rows
 
-From the clean-clone run of `.ci/run` on commit bfe0ed5 (2026-12-22, `vm` and `dac` extracted):
+From the clean-clone run of `.ci/run` on commit bfe0ed5 (2026-12-22, `vm` and `dac` extracted, the other blocks schematic):
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

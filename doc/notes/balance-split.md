@@ -36,9 +36,9 @@ Three changes, each a recorded attempt below:
 | all three, `vm` and `dac` extracted (commit dbe4e14) | 0.041 | 0.084 | 0.102 | 0.029 to 0.169 |
 | all three, `vm` and `dac` extracted, `cal` with the loop acting (commit dbe4e14) | 0.041 | 0.076 | 0.107 | 0.038 to 0.169 |
 
-All figures are in dB, from `signoff sim` of the design run (`split`, which repeats the loop's search by tone transients) or of `cal`, at the corner and with the netlist named. In `cal` the loop ended at codes 6, 7 and 4 at tt, slow_cold and fast_hot, with 0.181, 0.437 and 0.305 dB of imbalance at small signal, and at 0.051 to 0.451 dB over the five samples, so the imbalance rows still hold; before the change the same run gave 0.097, 0.364 and 0.236 dB, and 0.017 to 0.359 dB. The smallest detector reading fell from 373 to 353 mV at slow_cold. The samples of different netlists are different chips, because a change in the device list changes the draws.
+All figures are in dB, from `signoff sim` of the design run (`split`, which repeats the loop's search by tone transients) or of `cal`, at the corner and with the netlist named. In `cal` the loop ended at codes 6, 7 and 4 at tt, slow_cold and fast_hot, with 0.181, 0.437 and 0.305 dB of imbalance at small signal, and at 0.051 to 0.451 dB over the five samples, so the imbalance rows still hold; before the change the clean-clone run on commit 6865c25 gave 0.097, 0.364 and 0.236 dB, and 0.017 to 0.359 dB. The smallest detector reading fell from 373 mV there to 353 mV at slow_cold. The samples of different netlists are different chips, because a change in the device list changes the draws.
 
-Over twenty samples at tt the split fell from 0.005 to 0.270 dB (sigma 0.082) to 0.002 to 0.235 dB (sigma 0.060), two samples above 0.15 dB instead of six, and the small-signal balance at the code found from at most 0.383 to at most 0.278 dB. The five samples at each of slow_cold and fast_hot gave 0.015 to 0.371 dB and 0.050 to 0.192 dB.
+Over twenty samples at tt (`make split-samples`, `vm` and `dac` extracted, commit d035768's cells against dbe4e14's) the split fell from 0.005 to 0.270 dB (sigma 0.082) to 0.002 to 0.235 dB (sigma 0.060), two samples above 0.15 dB instead of six, and the small-signal balance at the code found from at most 0.383 to at most 0.278 dB. The `split` bench's five samples at each of slow_cold and fast_hot (commit dbe4e14's cells) gave 0.015 to 0.371 dB and 0.050 to 0.192 dB.
 
 ## What is left
 

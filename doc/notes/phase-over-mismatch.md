@@ -105,4 +105,4 @@ The PTAT offset current that `xqvp` takes through the 13 kohm `xrva` is an npn13
 
 ## The split modulator in the channel
 
-The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) is in `cells/vm.sp` and `layout/vm.py`. On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). The extracted netlist that signoff writes joins the four Nx=1 units of each small device into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the channel simulates its own copy with the drawn units written back (`layout/units.tcl`, see the modulator layout note). The cell was first kept out because `cal` at slow_cold ended at code 12 (1.30 dB) with it, on a wrong decision of the comparator before its overdrive fix (`doc/notes/comparator-range.md`). With the tank-loaded modulator and `vm` and `dac` extracted with the units written back (commit 4c495f3's cells), `signoff sim signoff/mekvane.toml states --corner tt --samples 12` gave 2.26 to 4.11 degrees of rms phase over seeds 1 to 12 (sigma 0.66 degree), and 0.52 to 0.63 dB of rms gain.
+The split (every large doublet device as four Nx=4 units, every small one as four Nx=1 units, in the active and the dummy doublets) is in `cells/vm.sp` and `layout/vm.py`. On the schematic modulator, seeds 1 to 12 at tt gave at most 3.36 degrees (`states --schematic --samples 12`). The extracted netlist that signoff writes joins the four Nx=1 units of each small device into one nx=4 device (40 nx=4 and 16 nx=8 npn13G2 from 64 doublet units and 16 quads), so the channel simulates its own copy with the drawn units written back (`layout/units.tcl`, see the modulator layout note). The cell was first kept out because `cal` at slow_cold ended at code 12 (1.30 dB) with it, on a wrong decision of the comparator before its overdrive fix (`doc/notes/comparator-range.md`). With the tank-loaded modulator, `vm` and `dac` extracted with the units written back and the other blocks schematic (commit 4c495f3's cells), `signoff sim signoff/mekvane.toml states --corner tt --samples 12` gave 2.26 to 4.11 degrees of rms phase over seeds 1 to 12 (sigma 0.66 degree), and 0.52 to 0.63 dB of rms gain.

@@ -23,4 +23,4 @@ The error falls with the square of the step, as the warp does.
 
 `bench::tone_level` runs trap with a 2 ps step. The level is settled within 0.005 dB one nanosecond after the tone starts, so the run is 2.5 ns long and the level is taken over 1.4 to 2.5 ns, about the cost of the former 4 ns run at 5 ps.
 
-The whole-channel transients of `cal` and `function` keep trap at 10 ps. At tt with the present cells (commit dbe4e14) the loop's held readings at 10 ps were 449.3 mV (I) and 470.5 mV (Q), and at 5 ps 466.1 and 471.7 mV, so at 10 ps the loop sees I about 0.15 dB low against Q. Both runs ended at code 6 with 0.181 dB of imbalance. At 5 ps two of the five mismatch samples stopped at 263.56 ns on 'timestep too small' at the bias's gate-line drivers, one nanosecond after a clock edge, as had the cells before these at tt, so the loop's transient was left at 10 ps. A 4.9 ps step ran past 263.56 ns in sample 2, but a 10 ps run already takes about 30 minutes (eight at once on eight cores) and takes steps of 8.4 ps on average (tt, first 10 ns), so 4.9 ps would take about 1.7 times the time points in each of the eight `cal` runs of CI; it was not taken, and its run over the five samples was not finished. The balance split is not touched by this: `cal` takes it from 2 ps tone transients and AC at the code the loop found, whatever step the loop ran at.
+The whole-channel transients of `cal` and `function` keep trap at 10 ps. At tt with the present cells (commit dbe4e14) the loop's held readings at 10 ps were 449.3 mV (I) and 470.5 mV (Q), and at 5 ps 466.1 and 471.7 mV, so at 10 ps the loop sees I about 0.15 dB low against Q. Both runs ended at code 6 with 0.181 dB of imbalance. At 5 ps two of the five mismatch samples stopped at 263.56 ns on 'timestep too small' at the bias's gate-line drivers, one nanosecond after a clock edge, as had the cells before these at tt, so the loop's transient was left at 10 ps. A 4.9 ps step ran past 263.56 ns in sample 2, but a 10 ps run already takes about 30 minutes (eight at once on eight cores) and takes steps of 8.4 ps on average (tt, first 10 ns; design runs of `cal` on commit dbe4e14's cells, 2026-12-21), so 4.9 ps would take about 1.7 times the time points in each of the eight `cal` runs of CI; it was not taken, and its run over the five samples was not finished. The balance split is not touched by this: `cal` takes it from 2 ps tone transients and AC at the code the loop found, whatever step the loop ran at.
