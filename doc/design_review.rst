@@ -101,7 +101,7 @@ The imbalance budget after trim is now 0.2 dB of quantisation (half the local st
 Findings of the review of the first channel on transistors
 -----------------------------------------------------------
 
-The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. The findings are numbered L1 to L10.
+The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. The findings are numbered L1 to L11.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,11 @@ The first channel on transistors was read as a design review: every netlist, the
      - breaks the imbalance row
      - Doublet units, tank loads with lower drive, the filter's I drive 0.5 dB under Q.
      - ``balance_split`` rows of ``cal``.
+   * - L11
+     - Fast devices at 2.7 V, trimmed at -40 C, exceed 0.5 dB at 85 C with the code held.
+     - limits the imbalance row
+     - None in the circuit; the README states that a trim holds at its temperature.
+     - No bench.
 
 Findings of the review of the revised plan
 -------------------------------------------
