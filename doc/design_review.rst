@@ -101,7 +101,7 @@ The imbalance budget after trim is now 0.2 dB of quantisation (half the local st
 Findings of the review of the first channel on transistors
 -----------------------------------------------------------
 
-The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. The findings are numbered L1 to L11.
+The first channel on transistors was read as a design review: every netlist, the benches, the logic and the full run, with the held readings, the DAC gate line and the trim bits of the typical ``cal`` run read point by point. Its calibration made the balance worse than none. Its findings are L1 to L9; L10 and L11 were found later, on the trimmed channel, and are kept in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +163,9 @@ The first channel on transistors was read as a design review: every netlist, the
      - Doublet units, tank loads with lower drive, the filter's I drive 0.5 dB under Q.
      - ``balance_split`` rows of ``cal``.
    * - L11
-     - Fast devices at 2.7 V, trimmed at -40 C, exceed 0.5 dB at 85 C with the code held.
+     - Held-code check outside the project's benches: fast devices at 2.7 V, trimmed at -40 C, miss the imbalance row at 85 C.
      - limits the imbalance row
-     - None in the circuit; the README states that a trim holds at its temperature.
+     - None; the README says a trim holds at its temperature.
      - No bench.
 
 Findings of the review of the revised plan

@@ -113,7 +113,7 @@ The project uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout, Mag
 
 `rst_n` must stay low until at least 2 us after vdd has entered the range 2.3 to 2.7 V and stays within it, so that the bias has settled and the calibration runs at the supply that the channel will see. The calibration does not wait for the bias.
 
-The trim holds the imbalance row at the temperature and supply at which it was taken. `cal` trims and judges each corner at its own temperature, and the code it finds moves with temperature (codes 6, 7 and 4 at tt, slow_cold and fast_hot in the `cal` runs of commit dbe4e14, `doc/notes/balance-split.md`). No bench of the project holds a code while the temperature changes. After a change of temperature across the full range a new calibration (a reset) may be needed: with fast devices at 2.7 V, a trim taken at -40 C does not hold the row at 85 C.
+The trim holds the imbalance row at the temperature and supply at which it was taken. `cal` trims and judges each corner at its own temperature, and the code it finds moves with temperature (codes 6, 7 and 4 at tt, slow_cold and fast_hot in the `cal` runs of commit dbe4e14, `doc/notes/balance-split.md`). No bench of the project holds a code while the temperature changes. After a change of temperature across the full range a new calibration (a reset) may be needed: a held-code check outside the project's benches found that with fast devices at 2.7 V, a trim taken at -40 C does not hold the row at 85 C.
 
 ## Layout of the repository
 
