@@ -78,6 +78,7 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | 2026-12-22, empty HOME | bfe0ed5 | 4128 s (69 min) | SIGNOFF PASS for `dac`, SIGNOFF OPEN for the channel (every failure pending), SIGNOFF PASS for `vm`; `.ci/run` exit 0 |
 | 2026-12-22, empty HOME | ef59305 | 4195 s (70 min) | as on bfe0ed5, every figure the same; `.ci/run` exit 0 |
 | 2026-12-22, empty HOME | c8d5c40 | 3358 s (56 min) | as on bfe0ed5, every figure of the channel the same; SIGNOFF PASS for `dac` and `vm`, SIGNOFF OPEN for the channel (every failure pending); `.ci/run` exit 0 |
+| 2026-12-22, empty HOME | 27fdf81 | 3331 s (56 min) | as on c8d5c40, every figure of the channel the same; `.ci/run` exit 0 |
 
 ## Sign-off
 
