@@ -21,7 +21,7 @@ LVS_NETLISTS = $(LAYOUT_CELLS:%=build/lvs/%.sp)
 # fingers folded, the modulator's with its npn13G2 units as drawn
 PEX_NETLISTS = build/pex/dac.spice build/pex/vm.spice
 
-.PHONY: all rtl layout layout-png sim check signoff test cal-ripple split-samples crossed clean
+.PHONY: all rtl layout layout-png spacing sim check signoff test cal-ripple split-samples crossed clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
+# the wide-line space rules, which the kit's deck misses between two wide lines
+spacing: $(LAYOUT_GDS)
+	@for gds in $(LAYOUT_GDS); do $(KLAYOUT) -b -r layout/spacing.drc -rd gds=$$gds || exit 1; done
+
 # pictures for the documents, in the kit's layer colours
 layout-png: $(LAYOUT_PNG)
 
@@ -71,7 +75,7 @@ signoff: rtl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl check signoff
+test: rtl check spacing signoff
 
 # calibration with the 10 mhz ripple at its peaks and at its zero crossings on the holds
 cal-ripple: rtl layout

@@ -174,12 +174,13 @@ class Half:
         low, high = middle - strap, middle + strap
 
         # collector strip strapped on metal2 for its current, cut high to stay clear of the emitter plate;
-        # a single emitter's strip lies 0.2 um lower, so its cuts and strap come down with it
+        # a single emitter's strip lies 0.2 um lower, so its cuts come down with it. Its strap stops
+        # 0.245 um above the emitter plate, because two metal2 lines wider than 0.39 um need 0.24 um (Mn.e)
         if emitters > 1:
             self.box(M2, low, y + 1.245, high, y + 2.65)
             self.via(VIA1, low + 0.05, y + 1.19, high - 0.05, y + 1.5)
         else:
-            self.box(M2, low, y + 0.985, high, y + 2.65)
+            self.box(M2, low, y + 1.015, high, y + 2.65)
             self.via(VIA1, low + 0.05, y + 0.975, high - 0.05, y + 1.285)
 
         # each terminal meets its own track in one via stack, the nearest where a net has two

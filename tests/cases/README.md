@@ -28,3 +28,4 @@ These inputs are written by the project. The real ngspice data comes from `rc.ci
 | `units_drawn.units` | the units drawn for it: two of four emitters, four of one and the quad of eight |
 | `units_short.units` | as `units_drawn.units` with one single-emitter unit left out |
 | `units_garbled.units` | an emitter count written as a word |
+| `make_spacing.py` | writes the layouts of `tests/spacing.test` into its temporary folder, one for each case: two metal2 lines 1.5 um wide at 0.215, 0.235 and 0.245 um, a wide line beside a narrow one, two narrow lines, lines 0.40 and 0.38 um wide, runs of 1.1 and 0.9 um, three places in one layout, metal1 pairs and a metal5 pair |
