@@ -40,7 +40,7 @@ The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.
 | stability | at least 45 deg | 59.1 deg (up to 65.7 deg), five loops | fast_hot | `stability` (Tian's method on every `vloop_*` probe) |
 | ip1db (stretch) | at least -8 dBm | -12.6 dBm, not met | tt | schematic, `vm` and `dac` extracted, `compression` |
 | noise_figure (printed) | none | 15.9 dB | tt | schematic, `vm` and `dac` extracted, `noise` (estimate from .noise) |
-| gm_spread of `vm` alone (project row) | at most 5% | 2.98% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
+| gm_spread of `vm` alone (project row) | at most 5% | 3.02% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` on b4e59f7 (SIGNOFF PASS: DRC, LVS, extraction) |
 | inl of `dac` alone (project row) | at most 0.5 step | 0.077 step | slow_cold sample 4 of 30 | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 
 Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (12.8 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed: both DACs lose the unit alike (worst rms_gain 0.626 dB with it, 0.631 dB without). Its patch draws the 15 units in the layout as well, and the fault's build remakes the DAC's GDS, LVS netlist and folded extraction. In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
@@ -84,6 +84,8 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the typical, slow_cold and fast_hot corners of the locked limits, with fixed-seed mismatch where a row asks for it, checks the drawn modulator and the drawn DAC (DRC, LVS, extraction) in configurations of their own, plants the faults of `signoff/mekvane.toml` in copies of the project, and judges each figure. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where the channel stands.
 
+Its DRC runs the kit's KLayout deck, which misses the wide-line space rule Mn.e between two wide lines (`doc/notes/vm-layout.md`). `make spacing` (`layout/spacing.drc`) checks M1.e and Mn.e on both drawn cells as well, and `make test` runs it before `signoff`.
+
 ## Commands
 
 On a fresh machine of this kind, two commands do everything:
@@ -91,7 +93,7 @@ On a fresh machine of this kind, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic and the layouts, then runs the whole channel at typical with its logic acting and prints its calibration (`cal`) and its 16 states one a clock (`function`) |
-| `make test` | builds the logic and the layout from source, runs the tcltest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | builds the logic and the layout from source, runs the tcltest suite of the measurement code and the wide-line space check of the drawn cells (`make spacing`), then `signoff run` whole on each configuration in `signoff/` |
 
 `.ci/run` installs what it needs, prints the pending list and calls `make test`. Other targets: `make check` (the tcltest suite alone), `make layout` and `make layout-png` (the GDS of the modulator and the DAC with their LVS netlists, and the pictures `doc/vm-layout.png` and `doc/dac-layout.png`), `make cal-ripple` (the calibration with the 10 MHz ripple at its peaks and at its zero crossings on the detector holds), `make split-samples` (the balance at the calibration tone against small signal over twenty mismatch samples, `corners/samples.toml`) and `make crossed` (each block's shortest bench at the crossed corners, outside CI).
 
@@ -125,7 +127,7 @@ The trim holds the imbalance row at the temperature and supply at which it was t
 | `rtl/` | `ctrl.sv` (decoder and calibration loop) and the d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl benches, one a figure group |
 | `meas/` | Tcl measurement procedures; `tests/` their tcltest suite, `tests/cases/` its inputs, `tests/faults/` the planted faults |
-| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`) and picture a layout (`png.py`); `merge.tcl` and `units.tcl`, which write the extracted netlists that the channel simulates, and `extracted.tcl`, which reads them for both |
+| `layout/` | KLayout scripts that draw the modulator (`vm.py`) and the DAC (`dac.py`), picture a layout (`png.py`) and check the wide-line space rules (`spacing.drc`); `merge.tcl` and `units.tcl`, which write the extracted netlists that the channel simulates, and `extracted.tcl`, which reads them for both |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `signoff/` | configurations (the channel, the drawn modulator and the drawn DAC), locked limits and the pending list |
 | `doc/` | design review table, block notes and a note on each design failure |

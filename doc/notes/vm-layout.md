@@ -36,7 +36,7 @@ The names are those of the I cell. The Q cell and the dummy cells use their own 
 
 ## Symmetry
 
-The script draws the Q half in distance from the vertical axis and gets the I half by mirroring x, transistors included, so the two Gilbert cells are mirror images and every I wire has the length of its Q counterpart. Extraction confirms it: every I net has the capacitance of its Q net to the last digit (`ip` and `qp` 30.8 fF each, `cip` and `cqp` 38.6 fF).
+The script draws the Q half in distance from the vertical axis and gets the I half by mirroring x, transistors included, so the two Gilbert cells are mirror images and every I wire has the length of its Q counterpart. Extraction confirms it: every I net has the capacitance of its Q net to the last digit (`ip` and `qp` 30.8 fF each, `cip` and `cqp` 38.3 fF).
 
 The two pairs of each doublet are interleaved up the column in the order a b b a b a a b, so both pairs have their centroid at row 3.5. The large and the small unit of a pair share each of its rows, so the pair is common-centroid along the column. Across the column it is not: a pair's large units lie 11.2 um from its small units, and the `ip` side of the doublet (20 emitters) lies wholly on the outer half, the `in` side on the inner half. The two pairs mirror each other across the column centre. Each quad is common-centroid along its column: the `cip` pair at rows 8 and 11 and the `cin` pair at rows 9 and 10 share row 9.5.
 
@@ -44,7 +44,7 @@ The two pairs of each doublet are interleaved up the column in the order a b b a
 
 Seven Metal4 tracks, 2.8 um apart, run over the doublet rows of each column. From the outer side they are `ti_a`, `ip`, `cip`, `ti_b`, `cin`, `in` and `ti_a` again. Each unit lies under the three tracks it needs, or beside them. A large unit reaches all three through its own plates. A small unit reaches its base track directly and its collector and emitter tracks through Metal2 extensions of its collector strap and emitter plate, at most 3 um long. In a b row the emitter extensions of the two units meet under `ti_b` and share one stack. The two `ti_a` tracks of a column are joined on a Metal3 bar, 1.4 um wide, below the first row, and only the outer one leaves the cell.
 
-Above the doublets six tracks run over the quads: `pi`, `ni`, `cip`, `cin`, `outp` and `outn`. The `cip` and `cin` tracks step 1.4 um towards the column centre on a short Metal4 jog between the two regions. Every terminal reaches its track through one stack of cuts. There are no Metal3 lines along the rows. The collector strip of each transistor is strapped on Metal2 for its current, 0.475 um clear of the emitter plate. The collector strip of a single-emitter unit lies 0.2 um lower in the kit's cell, so its strap reaches down to 0.215 um from the emitter plate over the unit's own width. The base strip is tapped by a single cut a layer. The dummy columns' base tracks join the real ones on Metal5.
+Above the doublets six tracks run over the quads: `pi`, `ni`, `cip`, `cin`, `outp` and `outn`. The `cip` and `cin` tracks step 1.4 um towards the column centre on a short Metal4 jog between the two regions. Every terminal reaches its track through one stack of cuts. There are no Metal3 lines along the rows. The collector strip of each transistor is strapped on Metal2 for its current, 0.475 um clear of the emitter plate. The collector strip of a single-emitter unit lies 0.2 um lower in the kit's cell, so its cut comes down with it, and its strap stops 0.245 um above the emitter plate. Both are Metal2 lines wider than 0.39 um, side by side over the unit's width of 1.85 um, where the kit's rule Mn.e asks for 0.24 um. The base strip is tapped by a single cut a layer. The dummy columns' base tracks join the real ones on Metal5.
 
 The collectors and tails are sized for the 4.3 mA of the Q path at trim code 15, from the kit's limits at 105 C (Metal2 to Metal5 2 mA/um, Via 0.4 mA a cut, TopMetal1 15 mA/um, rppd 1.2 mA/um). A doublet unit carries at most a quarter of its pair's current.
 
@@ -64,15 +64,15 @@ Each load is an rppd resistor of 1 um by 7.4 um (2 kohm) from `outp` or `outn` u
 
 ## Extraction
 
-Magic extracts 628 fF of wiring capacitance in all (`vm.wiring_fF`), against 514 fF with the doublet devices drawn whole. The nets of the I half:
+Magic extracts 626 fF of wiring capacitance in all (`vm.wiring_fF`), against 514 fF with the doublet devices drawn whole. The nets of the I half:
 
 | Net | Extracted | With the devices whole |
 |---|---|---|
 | `ip`, `in` | 30.8, 30.8 fF | 23.7, 23.3 fF |
-| `cip`, `cin` | 38.6, 38.0 fF | 32.7, 33.6 fF |
-| `dip`, `din` | 39.5, 39.0 fF | 33.7, 34.7 fF |
+| `cip`, `cin` | 38.3, 37.7 fF | 32.7, 33.6 fF |
+| `dip`, `din` | 39.2, 38.7 fF | 33.7, 34.7 fF |
 | `outp`, `outn` | 38.6, 36.3 fF | 39.5, 36.4 fF |
-| `ti_a`, `ti_b` | 34.8, 29.9 fF | 20.6 fF each |
+| `ti_a`, `ti_b` | 34.6, 29.7 fF | 20.6 fF each |
 | `pi`, `ni` | 26.2, 27.7 fF | 25.8, 27.3 fF |
 
 `outp` and `outn` share 9.1 fF. `ti_a` carries 4.9 fF more than `ti_b` for its second track and bar. The body of each load resistor is extracted as a net of its own (`net_0_6_99`, `net_n1_6_99`) that has no DC path, which the simulation accepts.
@@ -83,13 +83,15 @@ The netlist that signoff writes from the extraction does not keep the small unit
 
 `signoff run signoff/vm.toml -j 3` passes in 26 s of wall time: DRC with no errors in the kit's KLayout deck, LVS with the 22 ports matched and the parallel units of each doublet device compared as one device, and extraction. The cell's schematic `cells/vm.sp` carries no estimated wire loads.
 
+The kit's deck misses its rule Mn.e between two wide lines. Run alone on two Metal2 lines 1.5 um wide, 0.215 um apart over 1.85 um, it reports nothing, while it reports a 1.5 um line beside a 0.3 um line. Its M1.e has the same form and was not tried. `make spacing` checks M1.e and Mn.e (Metal2 to Metal5) on `vm` and `dac` with `layout/spacing.drc`, which checks every edge against the edges of the wide parts, and `make test` runs it ahead of sign-off. Neither cell has an error there.
+
 `vmgain` feeds the I path alone: the I tails get code times 96.8 uA (PTAT) split over the two doublet halves, the I dummy tails the other 31 - code units, the Q dummy tails 31 units and the Q tails none. It prints the spread of gain per unit current and, for information, the spread of the output phase over the four codes.
 
 | Netlist | gm spread, tt / slow_cold / fast_hot | phase spread | full-scale gain, tt |
 |---|---|---|---|
-| extracted | 2.24 / 2.98 / 1.80 % | 16.3 / 17.6 / 14.9 deg | 3.57 dB |
+| extracted | 2.28 / 3.02 / 1.83 % | 16.3 / 17.6 / 14.9 deg | 3.57 dB |
 
-These figures come from `signoff run signoff/vm.toml` with the tank loads, commit dbe4e14. With the 300 ohm loads the extracted cell gave 2.35 / 3.09 / 1.92 % and 2.32 dB, and the transistors alone missed the row at slow_cold (5.36%), because the capacitance at `cip` and `cin` lowers the gain at small codes, where the quads' emitters are slowest, and so offsets the emitter-resistance loss at large codes (see [tail-current-phase.md](tail-current-phase.md)).
+These figures come from `signoff run signoff/vm.toml` on commit b4e59f7. With the 300 ohm loads the extracted cell gave 2.35 / 3.09 / 1.92 % and 2.32 dB, and the transistors alone missed the row at slow_cold (5.36%), because the capacitance at `cip` and `cin` lowers the gain at small codes, where the quads' emitters are slowest, and so offsets the emitter-resistance loss at large codes (see [tail-current-phase.md](tail-current-phase.md)).
 
 ## Failures met
 
