@@ -13,7 +13,7 @@ Mekvane is one channel of an X-band FMCW radar phase shifter on IHP SG13G2: a 9.
 
 ## Results
 
-The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). The modulator's is simulated with every npn13G2 written as the units that `layout/vm.py` drew (`layout/units.tcl`), because the extraction joins the four single-emitter units of each small doublet device into one device, which would draw one mismatch area for four (`doc/notes/vm-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 on commit bfe0ed5 (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
+The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.py`), and every channel bench simulates their extracted netlists (Magic, capacitance only, through `signoff`). The DAC's extraction is simulated with its parallel fingers folded back into one device each and its shorted dummies dropped (`layout/merge.tcl`, every capacitance kept), which keeps a `cal` run near the schematic's time (`doc/notes/dac-layout.md`). The modulator's is simulated with every npn13G2 written as the units that `layout/vm.py` drew (`layout/units.tcl`), because the extraction joins the four single-emitter units of each small doublet device into one device, which would draw one mismatch area for four (`doc/notes/vm-layout.md`). Every other block is a schematic (hand-written SPICE with estimated wire loads). There is no model yet. The figures below come from the clean-clone run of `.ci/run` of 2026-12-24 on commit 375b4df (`signoff run`, report in `build/signoff/mekvane/report.json`), which judged each row at tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, wcs passives, -40 C) and fast_hot (ff, 2.7 V, bcs passives, 85 C), at both temperature ends where the row asks, and over five fixed-seed mismatch samples at tt for the mismatch rows. rms_phase, rms_gain and avg_gain are taken on the extracted core as the specification asks; signoff words every row as met on the schematic because the other blocks are schematics.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
@@ -24,8 +24,8 @@ The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.
 | cal_time | at most 400 ns | 373.8 ns | every corner | as above, `cal` |
 | detector_reading | at least 300 mV | 353 mV (449 mV at tt, 470 mV at fast_hot; 372 to 521 mV over the five samples, which no row judges) | slow_cold | as above, `cal` |
 | untrimmed_imbalance (printed) | none | 0.678 dB at tt (0.026 to 1.42 dB over the corners) | tt | as above, `cal` |
-| function_typical | at most 11.25 deg | 3.84 deg | tt | as above, `function` |
-| function | at most 11.25 deg | 4.85 deg (3.84 deg at best) | slow_cold | as above, `function` |
+| function_typical | at most 11.25 deg | 3.89 deg | tt | as above, `function` |
+| function | at most 11.25 deg | 4.83 deg (3.89 deg at best) | slow_cold | as above, `function` |
 | rms_phase | at most 7 deg | 4.08 deg | slow_cold, 85 C | schematic, `vm` and `dac` extracted, `states` |
 | rms_phase_mismatch | at most 7 deg | 4.11 deg | tt sample 3 | schematic, `vm` and `dac` extracted, `states` |
 | rms_gain | at most 0.8 dB | 0.631 dB | slow_cold, -40 C | schematic, `vm` and `dac` extracted, `states` |
@@ -40,7 +40,7 @@ The modulator (`vm`) and the DAC (`dac`) are drawn (`layout/vm.py`, `layout/dac.
 | stability | at least 45 deg | 59.1 deg (up to 65.7 deg), five loops | fast_hot | `stability` (Tian's method on every `vloop_*` probe) |
 | ip1db (stretch) | at least -8 dBm | -12.6 dBm, not met | tt | schematic, `vm` and `dac` extracted, `compression` |
 | noise_figure (printed) | none | 15.9 dB | tt | schematic, `vm` and `dac` extracted, `noise` (estimate from .noise) |
-| gm_spread of `vm` alone (project row) | at most 5% | 3.02% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` on b4e59f7 (SIGNOFF PASS: DRC, LVS, extraction) |
+| gm_spread of `vm` alone (project row) | at most 5% | 3.02% | slow_cold | extracted `vm`, `signoff run signoff/vm.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 | inl of `dac` alone (project row) | at most 0.5 step | 0.077 step | slow_cold sample 4 of 30 | extracted `dac` into doublet loads, `signoff run signoff/dac.toml` (SIGNOFF PASS: DRC, LVS, extraction) |
 
 Planted faults in the same run: `q_bus_reversed` is caught by `rms_phase` (12.8 deg at slow_cold and 85 C), `bias_no_startup` by `startup` (18.0 us), and `dac_bit4_15_units` is not caught, as listed: both DACs lose the unit alike (worst rms_gain 0.626 dB with it, 0.631 dB without). Its patch draws the 15 units in the layout as well, and the fault's build remakes the DAC's GDS, LVS netlist and folded extraction. In `signoff/dac.toml`, `dac_unit_wrong_bit` (a bit-4 unit finger of the drawn DAC wired to bit 3's node) is caught by `lvs`.
@@ -79,6 +79,8 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | 2026-12-22, empty HOME | ef59305 | 4195 s (70 min) | as on bfe0ed5, every figure the same; `.ci/run` exit 0 |
 | 2026-12-22, empty HOME | c8d5c40 | 3358 s (56 min) | as on bfe0ed5, every figure of the channel the same; SIGNOFF PASS for `dac` and `vm`, SIGNOFF OPEN for the channel (every failure pending); `.ci/run` exit 0 |
 | 2026-12-22, empty HOME | 27fdf81 | 3331 s (56 min) | as on c8d5c40, every figure of the channel the same; `.ci/run` exit 0 |
+| 2026-12-22, the landing check of that day's last stop | b06887b | 3686 s (61 min) | passed; only the wall time and the exit were kept |
+| 2026-12-24, empty HOME | 375b4df | 5653 s (94 min) | SIGNOFF PASS for `dac` and `vm`, SIGNOFF OPEN for the channel (every failure pending); with the modulator's single-emitter straps moved, function_typical 3.89 deg and function 4.83 deg, every other figure of the channel as on 27fdf81; the channel's rows took 4309 s and its faults 1148 s, and why the run took longer than the last ones was not looked into; `.ci/run` exit 0 |
 
 ## Sign-off
 
