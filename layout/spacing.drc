@@ -1,7 +1,7 @@
 # klayout -b -r layout/spacing.drc -rd gds=PATH
 # the kit's wide-line space rules M1.e and Mn.e, metal1 to metal5. The kit's deck checks them against
-# a sized copy of the same metal and misses two wide lines side by side, so here every edge is checked
-# against the edges of the wide parts
+# a sized copy of the same metal, which missed two wide metal2 lines side by side, so here every edge
+# is checked against the edges of the wide parts
 
 source($gds)
 flat

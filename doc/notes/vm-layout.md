@@ -36,7 +36,7 @@ The names are those of the I cell. The Q cell and the dummy cells use their own 
 
 ## Symmetry
 
-The script draws the Q half in distance from the vertical axis and gets the I half by mirroring x, transistors included, so the two Gilbert cells are mirror images and every I wire has the length of its Q counterpart. Extraction confirms it: every I net has the capacitance of its Q net to the last digit (`ip` and `qp` 30.8 fF each, `cip` and `cqp` 38.3 fF).
+The script draws the Q half in distance from the vertical axis and gets the I half by mirroring x, transistors included, so the two Gilbert cells are mirror images and every I wire has the length of its Q counterpart. Extraction confirms it: every I net has the capacitance of its Q net to the last digit (`ip` and `qp` 30.8 fF each, `cip` and `cqp` 38.3 fF, extraction of commit b4e59f7).
 
 The two pairs of each doublet are interleaved up the column in the order a b b a b a a b, so both pairs have their centroid at row 3.5. The large and the small unit of a pair share each of its rows, so the pair is common-centroid along the column. Across the column it is not: a pair's large units lie 11.2 um from its small units, and the `ip` side of the doublet (20 emitters) lies wholly on the outer half, the `in` side on the inner half. The two pairs mirror each other across the column centre. Each quad is common-centroid along its column: the `cip` pair at rows 8 and 11 and the `cin` pair at rows 9 and 10 share row 9.5.
 
@@ -64,7 +64,7 @@ Each load is an rppd resistor of 1 um by 7.4 um (2 kohm) from `outp` or `outn` u
 
 ## Extraction
 
-Magic extracts 626 fF of wiring capacitance in all (`vm.wiring_fF`), against 514 fF with the doublet devices drawn whole. The nets of the I half:
+Magic extracts 626 fF of wiring capacitance in all (`vm.wiring_fF` of `signoff run signoff/vm.toml` on commit b4e59f7), against 514 fF with the doublet devices drawn whole (the layout as it stood before commit dbe4e14). The nets of the I half, from the same two extractions:
 
 | Net | Extracted | With the devices whole |
 |---|---|---|
@@ -83,7 +83,7 @@ The netlist that signoff writes from the extraction does not keep the small unit
 
 `signoff run signoff/vm.toml -j 3` passes in 26 s of wall time: DRC with no errors in the kit's KLayout deck, LVS with the 22 ports matched and the parallel units of each doublet device compared as one device, and extraction. The cell's schematic `cells/vm.sp` carries no estimated wire loads.
 
-The kit's deck misses its rule Mn.e between two wide lines. Run alone on two Metal2 lines 1.5 um wide, 0.215 um apart over 1.85 um, it reports nothing, while it reports a 1.5 um line beside a 0.3 um line. Its M1.e has the same form and was not tried. `make spacing` checks M1.e and Mn.e (Metal2 to Metal5) on `vm` and `dac` with `layout/spacing.drc`, which checks every edge against the edges of the wide parts, and `make test` runs it ahead of sign-off. Neither cell has an error there.
+The kit's deck misses its rule Mn.e between two wide lines. Run alone on two Metal2 lines 1.5 um wide, 0.215 um apart over 1.85 um, it reports nothing, while it reports a 1.5 um line beside a 0.3 um line. Its M1.e has the same form and was not tried. `make spacing` checks M1.e and Mn.e (Metal2 to Metal5) on `vm` and `dac` with `layout/spacing.drc`, which checks every edge against the edges of the wide parts, and `make test` runs it ahead of sign-off. Neither cell had an error there in the clean-clone run on commit 375b4df.
 
 `vmgain` feeds the I path alone: the I tails get code times 96.8 uA (PTAT) split over the two doublet halves, the I dummy tails the other 31 - code units, the Q dummy tails 31 units and the Q tails none. It prints the spread of gain per unit current and, for information, the spread of the output phase over the four codes.
 
