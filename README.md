@@ -81,6 +81,7 @@ In the `signoff sim` run on commit 7550270, with about ten ngspice runs sharing 
 | 2026-12-22, empty HOME | 27fdf81 | 3331 s (56 min) | as on c8d5c40, every figure of the channel the same; `.ci/run` exit 0 |
 | 2026-12-22, the landing check of that day's last stop | b06887b | 3686 s (61 min) | passed; only the wall time and the exit were kept |
 | 2026-12-24, empty HOME | 375b4df | 5653 s (94 min) | SIGNOFF PASS for `dac` and `vm`, SIGNOFF OPEN for the channel (every failure pending); with the modulator's single-emitter straps moved, function_typical 3.89 deg and function 4.83 deg, every other figure of the channel as on 27fdf81; the channel's rows took 4309 s and its faults 1148 s, and why the run took longer than the last ones was not looked into; `.ci/run` exit 0 |
+| 2026-12-24, empty HOME | 2a77dee | 4897 s (82 min) | as on 375b4df, every figure the same; the channel's rows took 3995 s and its faults 666 s; `.ci/run` exit 0 |
 
 ## Sign-off
 
